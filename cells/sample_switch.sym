@@ -1,0 +1,30 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 80 100 80 {}
+L 4 -100 -20 -100 80 {}
+L 4 100 -20 100 80 {}
+B 5 117.5 -2.5 122.5 2.5 {name=A dir=inout}
+L 4 100 0 120 0 {}
+T {A} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=B dir=inout}
+L 4 100 20 120 20 {}
+T {B} 95 14 0 1 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=EN dir=in}
+L 4 -120 0 -100 0 {}
+T {EN} -95 -6 0 0 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=VDDA dir=inout}
+L 4 100 40 120 40 {}
+T {VDDA} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=VSS dir=inout}
+L 4 100 60 120 60 {}
+T {VSS} 95 54 0 1 0.2 0.2 {}
+T {@symname} -40 85 0 0 0.25 0.25 {}
+T {@name} -40 -40 0 0 0.25 0.25 {}
