@@ -20,5 +20,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	$(XSCHEM) -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+include rtl/rtl.mk
+
 clean:
 	rm -rf build
