@@ -1,0 +1,101 @@
+hublume comparator offset after power-up calibration, top plate floating as in conversion
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param noise_uv=0
+.param release=2.2u frame0=42.5u
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vclk clk_src 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+rclk clk_src clk 100
+vrst rst_n 0 pwl(0 0 {release} 0 {release+10n} {vddd})
+
+* top plate: one mim of the cdac's total area, sampled on vcm by the top switch
+vcm vcm_src 0 {vcm}
+rcm vcm_src vcm 100
+xcvcm vcm 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xtop vx vcm topsw vdda 0 top_switch
+xcdac vx 0 cap_cmim w=65.6e-6 l=65.6e-6 m=1
+
+* comparator noise during calibration only: one gaussian draw a clock, changed during precharge
+vnoise noise 0 dc 0 trrandom(2 1u 0.25u {noise_uv*1e-6} 0)
+bnoise inp vx v = v(noise) * (v(cal) > vddd/2)
+
+* inn: vcm plus a staircase of 0.1 mV a decision, +3 mV down to -3 mV of inp - inn, from the
+* first frame on; it has its own 100 ohm and 1 pF, so frame re-sampling of vx does not cancel it
+.func frame(t) floor((t - frame0 - 0.1u) / 16u)
+.func cycle(t) floor((t - frame0 - 0.1u) / 1u) - 16 * frame(t)
+.func decision(t) max(0, min(60, 10 * frame(t) + min(9, max(0, cycle(t) - 5))))
+binn inn_src 0 v = vcm - 3m + 0.1m * (time > frame0) * decision(time)
+rinn inn_src inn 100
+xcinn inn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+xcmp inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 cal out vdda 0 comparator
+
+* controller with the kit's cells as its i/o
+xiclk clk_i clk vddd 0 sg13g2_buf_1
+xiout out_i out vddd 0 sg13g2_buf_1
+.model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
+.model logic_out dac_bridge out_low=0 out_high={vddd}
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hublume_cosim.vvp"]
+ain [out_i rst_n clk_i] [out_d rst_d clk_d] logic_in
+actrl [out_d rst_d clk_d] [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
++ trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
++ sample_out_d dvalid_d cal_done_d cal_d clkc_d en_d topsw_d sample_d] controller
+aout [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d clkc_d topsw_d]
++ [trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b cal_b clkc_b topsw_b] logic_out
+xotrim5 trim5 trim5_b vddd 0 sg13g2_buf_2
+xotrim4 trim4 trim4_b vddd 0 sg13g2_buf_2
+xotrim3 trim3 trim3_b vddd 0 sg13g2_buf_2
+xotrim2 trim2 trim2_b vddd 0 sg13g2_buf_2
+xotrim1 trim1 trim1_b vddd 0 sg13g2_buf_2
+xotrim0 trim0 trim0_b vddd 0 sg13g2_buf_2
+xocal cal cal_b vddd 0 sg13g2_buf_2
+xoclkc clkc clkc_b vddd 0 sg13g2_buf_2
+xotopsw topsw topsw_b vddd 0 sg13g2_buf_2
+
+.control
+set num_threads=1
+save out vddd vx vcm inn cal topsw trim5 trim4 trim3 trim2 trim1 trim0
+tran 10n 147u
+let half = v(vddd)[0] / 2
+
+* one decision a decision cycle, read at the end of its cycle
+let ones = 0
+let flips = 0
+let last = 1
+let k = 0
+while k < 61
+  let f = floor(k / 10)
+  let at = 42.5e-6 + 16e-6 * f + 1e-6 * (5 + k - 10 * f) + 0.95e-6
+  meas tran decided find v(out) at=$&at
+  let bit = decided gt half
+  let ones = ones + bit
+  let flips = flips + (bit ne last)
+  let last = bit
+  let k = k + 1
+end
+
+let trim_code = 0
+foreach name trim5 trim4 trim3 trim2 trim1 trim0
+  let trim_code = 2 * trim_code + (v($name)[length(v($name)) - 1] gt half)
+end
+echo "trim_code = $&trim_code"
+echo "output_flips = $&flips"
+
+* a sample whose output never flips within +-3 mV has no offset to report, and fails
+if ones gt 0
+  if ones lt 61
+    let calibrated_mv = 3 - 0.1 * ones + 0.05
+    echo "calibrated_mv = $&calibrated_mv"
+    let calibrated_ok = abs(calibrated_mv) le 1.2
+    echo "calibrated_ok = $&calibrated_ok"
+  else
+    echo "calibrated_ok = 0"
+  end
+else
+  echo "calibrated_ok = 0"
+end
+.endc
+.end
