@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := sample_switch top_switch cdac cdac_driver comparator por
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl check clean
+.PHONY: all cells rtl photodiode test check clean
 
 all: cells rtl
 
@@ -21,6 +21,16 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 include rtl/rtl.mk
+
+photodiode: all
+	signoff sim signoff/hublume.toml photodiode --corner tt
+
+test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+check: all test check-rtl
+	signoff lock
+	signoff run signoff/hublume.toml
 
 clean:
 	rm -rf build

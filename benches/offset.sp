@@ -27,7 +27,7 @@ bnoise inp vx v = v(noise) * (v(cal) > vddd/2)
 .func frame(t) floor((t - frame0 - 0.1u) / 16u)
 .func cycle(t) floor((t - frame0 - 0.1u) / 1u) - 16 * frame(t)
 .func decision(t) max(0, min(60, 10 * frame(t) + min(9, max(0, cycle(t) - 5))))
-binn inn_src 0 v = vcm - 3m + 0.1m * (time > frame0) * decision(time)
+binn inn_src 0 v = vcm + (time > frame0) * (0.1m * decision(time) - 3m)
 rinn inn_src inn 100
 xcinn inn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 

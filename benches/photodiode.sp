@@ -4,20 +4,21 @@ hublume pixel readout: 1 nA and 2 nA photocurrents over 200 us on 1 pF, whole co
 .include spice/hublume.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param ramp=10u
+.param ramp=10u power_on=130u
 .param integration_start=1u integration_end=201u
 
-* supplies and references ramp together from 0 V
-vdda vdda_src 0 pwl(0 0 {ramp} {vdd})
+* the converter powers up, with its clock, while the pixels integrate, so that its first
+* frames fall just before the integration ends
+vdda vdda_src 0 pwl(0 0 {power_on} 0 {power_on+ramp} {vdd})
 rdda vdda_src vdda 1
-vddd vddd_src 0 pwl(0 0 {ramp} {vddd})
+vddd vddd_src 0 pwl(0 0 {power_on} 0 {power_on+ramp} {vddd})
 rddd vddd_src vddd 1
-vref vref_src 0 pwl(0 0 {ramp*vref/vdd} {vref})
+vref vref_src 0 pwl(0 0 {power_on} 0 {power_on+ramp*vref/vdd} {vref})
 rref vref_src vref 100
-vcm vcm_src 0 pwl(0 0 {ramp*vcm/vdd} {vcm})
+vcm vcm_src 0 pwl(0 0 {power_on} 0 {power_on+ramp*vcm/vdd} {vcm})
 rcm vcm_src vcm 100
 
-vclk clk_src 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+vclk clk_src 0 pulse(0 {vddd} {power_on+0.5u} 2n 2n 498n 1u)
 rclk clk_src clk 100
 
 * pixels: ideal 1 pF photodiodes, charged by a 200 us photocurrent pulse
@@ -74,7 +75,7 @@ cloads sample_out 0 10f
 set num_threads=1
 save vddd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topsw
 save select2 select1 select0 pixel_1na pixel_2na integrate vin xdut.xcore.vx vcm xdut.clkc xdut.rst_n cal_done
-tran 10n 265u
+tran 100n 265u
 wrdata photodiode.txt vddd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topsw select2 select1 select0 pixel_1na pixel_2na integrate
 wrdata photodiode_analog.txt vin xdut.xcore.vx vcm xdut.clkc xdut.rst_n cal_done
 meas tran cal_done_us when v(cal_done)=0.5 rise=1

@@ -51,7 +51,7 @@ cloads sample_out 0 10f
 .control
 set num_threads=1
 save vddd sample_out vdda_src vref_src vcm_src vdda#branch vref#branch vcm#branch
-tran 10n 190u
+tran 100n 190u
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 
 * eight whole frames, from the first tracking edge after calibration

@@ -38,7 +38,7 @@ cloadv dvalid 0 10f
 cloadc cal_done 0 10f
 cloads sample_out 0 10f
 
-.tran 10n {ramp_us*1u+75u}
+.tran 100n {ramp_us*1u+75u}
 
 .control
 set num_threads=1
