@@ -3,6 +3,9 @@ hublume comparator offset after power-up calibration, top plate floating as in c
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param noise_uv=0
+
+* the nor latch has a metastable operating point at half supply
+.nodeset v(out)=0
 .param release=2.2u frame0=42.5u
 
 vdda vdda 0 {vdd}
