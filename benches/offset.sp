@@ -2,7 +2,9 @@ hublume comparator offset after power-up calibration, top plate floating as in c
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param noise_uv=0
+* calibration noise, rms per decision: the noise bench's .noise estimate is 98 to 121 uV over
+* the corners; ivlng runs one analysis a process, so this deck cannot run its own .noise first
+.param noise_uv=125
 
 * the nor latch has a metastable operating point at half supply
 .nodeset v(out)=0
@@ -60,6 +62,7 @@ xotopsw topsw topsw_b vddd 0 sg13g2_buf_2
 
 .control
 set num_threads=1
+
 save out vddd vx vcm inn cal topsw trim5 trim4 trim3 trim2 trim1 trim0
 tran 10n 147u
 let half = v(vddd)[0] / 2

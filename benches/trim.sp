@@ -153,5 +153,13 @@ if valid_32 and valid_32_cal
 else
   echo "cal_shift_mv = failed"
 end
+
+* the cal unit must shift the trip up by half a mean step, so that the search rounds
+let cal_shift_steps = cal_shift/step
+if valid_0 and valid_63 and valid_32 and valid_32_cal
+  echo "cal_shift_steps = $&cal_shift_steps"
+else
+  echo "cal_shift_steps = failed"
+end
 .endc
 .end
