@@ -19,12 +19,14 @@ def startup_figures(time, columns):
     releases = crossings(time, columns['rst_n'] - 0.5 * columns['vdda'], 0.0, rising=True)
     if len(releases) == 0:
         raise MeasureError('the power-on reset never released')
-    release = releases[0]
 
-    found = [(edge, code) for edge, code in codes(time, columns, BITS, supply) if edge > release]
+    # below about 0.2 V rst_n and half the supply are both near zero and may cross on noise;
+    # the release that counts is the last one before the first valid code
+    found = [(edge, code) for edge, code in codes(time, columns, BITS, supply) if edge > releases[0]]
     if not found:
-        raise MeasureError('no valid code after the reset released at %.3f us' % (release * 1e6))
+        raise MeasureError('no valid code after the reset released at %.3f us' % (releases[0] * 1e6))
     valid_edge, code = found[0]
+    release = releases[releases < valid_edge][-1]
 
     clock_edges = crossings(time, columns['clk'], 0.5 * np.max(supply), rising=True)
     clocks = int(np.count_nonzero((clock_edges > release) & (clock_edges <= valid_edge)))

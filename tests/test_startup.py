@@ -13,7 +13,7 @@ STEP = 5e-9
 
 
 def synthetic(release=8.2e-6, valid_clocks=56, code=511, vin=0.4, settled=0.3e-3, trim=22,
-              opening_clocks=34, stop=None, released=True):
+              opening_clocks=34, stop=None, released=True, glitch=None):
     stop = stop or release + (valid_clocks + 3) * 1e-6
     time = np.arange(0.0, stop, STEP)
     columns = {name: np.zeros_like(time) for name in NAMES}
@@ -22,6 +22,9 @@ def synthetic(release=8.2e-6, valid_clocks=56, code=511, vin=0.4, settled=0.3e-3
     columns['clk'] = np.where((time % 1e-6) >= 0.5e-6, VDD, 0.0)
     if released:
         columns['rst_n'] = np.where(time >= release, columns['vdda'], 0.0)
+    if glitch is not None:
+        # a short high on rst_n at low supply, as the simulator shows below about 0.2 V
+        columns['rst_n'][(time >= glitch) & (time < glitch + 0.2e-6)] = 0.2
     first_edge = np.ceil((release - 0.5e-6) / 1e-6) * 1e-6 + 0.5e-6
     valid = first_edge + (valid_clocks - 1) * 1e-6 + 2e-9
     opening = first_edge + (opening_clocks - 1) * 1e-6 + 2e-9
@@ -54,6 +57,11 @@ class Startup(unittest.TestCase):
 
     def test_late_code_counts_its_clocks(self):
         self.assertEqual(startup_figures(*synthetic(valid_clocks=65))['first_code_clocks'], 65)
+
+    def test_early_glitch_is_not_the_release(self):
+        figures = startup_figures(*synthetic(glitch=1.3e-6))
+        self.assertAlmostEqual(figures['release_v'], 0.82, places=2)
+        self.assertEqual(figures['first_code_clocks'], 56)
 
     def test_no_release_fails(self):
         with self.assertRaises(MeasureError):

@@ -16,3 +16,27 @@ With an adc_bridge of in_low = 0.3 V and in_high = 0.9 V, the bridge gives an un
 
 ## A 34-bit port hung the co-simulation
 ivlng carries at most 32 bits in one port, and ngspice hung at the first output change of a 34-bit vector. The d_cosim wrapper declares the code (10 bits) as a port of its own ahead of the other 24 outputs, which d_cosim then reads as one vector.
+
+## Comparator decisions set by the solver
+Early comparator runs gave decisions that moved with the simulator's time step. The comparator benches run with `method=gear` and a step ceiling of 1 ns or less through the decision, and the sign-off options carry `method=gear` for every bench.
+
+## Latch mismatch at 70 C outweighed the first stage
+With the latch's always-on feed device (M10) at a quarter of its present current, the latch's own mismatch, referred to the input at 70 C, outweighed the first stage's. M10 is now 0.3 um by 2 um, about 2.4 uA at ss 0 C.
+
+## The NOR latch sat at its metastable point
+At the start of a transient the NOR set-reset output latch can start at its balanced point at half supply, so the controller reads neither level. Every bench that holds the comparator has `.nodeset v(out)=0`, which the latch leaves at its first decision.
+
+## Output hysteresis from the latch's load
+A NOR input hung directly on the latch node loaded it by the state of OUT and gave the comparator hysteresis. Buffers now sit between the second stage and the NOR latch, matched on both sides.
+
+## Decisions that started from different states
+The tail node kept a part of the previous decision into the next one. The tail is now reset to VDDA while precharging (M9), so that every decision starts from the same state.
+
+## One analysis a process under ivlng
+The offset deck was meant to run .noise on its own comparator before the transient, so that its injected noise would follow the corner. A deck that holds a d_cosim instance runs one analysis per process: the Icarus model can't be started twice. The deck injects 125 uV rms a decision, the highest of the noise bench's estimates over the corners (98 to 121 uV) rounded up.
+
+## Time step too small in long transients
+Four of 60 offset samples and the por deck's slow 10 us ramp stopped with "timestep too small" at a clock edge, where a sharp edge meets a node held only by MIM capacitance and gmin = 1e-15. With `abstol=1e-14` the failing offset sample ran to its end.
+
+## Release taken at a spurious crossing
+The startup bench took the first rising crossing of RST_N over half of VDDA as the release, and on the fast 100 us ramp found one at 0.135 V, where both are near zero. It now takes the last release before the first valid code.
