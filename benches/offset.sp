@@ -8,6 +8,10 @@ hublume comparator offset after power-up calibration, top plate floating as in c
 
 * the nor latch has a metastable operating point at half supply
 .nodeset v(out)=0
+
+* a tight current tolerance: with the default, some samples stopped with a time step too small
+* at a decision, where the floating top plate meets a sharp clock edge
+.option abstol=1e-14
 .param release=2.2u frame0=42.5u
 
 vdda vdda 0 {vdd}
@@ -24,15 +28,17 @@ xtop vx vcm topsw vdda 0 top_switch
 xcdac vx 0 cap_cmim w=65.6e-6 l=65.6e-6 m=1
 
 * comparator noise during calibration only: one gaussian draw a clock, changed during precharge
-vnoise noise 0 dc 0 trrandom(2 1u 0.25u {noise_uv*1e-6} 0)
+vnoise noise 0 dc 0 trrandom(2 1u 0.75u {noise_uv*1e-6} 0)
 bnoise inp vx v = v(noise) * (v(cal) > vddd/2)
 
-* inn: vcm plus a staircase of 0.1 mV a decision, +3 mV down to -3 mV of inp - inn, from the
-* first frame on; it has its own 100 ohm and 1 pF, so frame re-sampling of vx does not cancel it
+* inn: vcm plus a staircase of 0.1 mV a decision, from the first frame on, so that inp - inn
+* runs from +1.45 mV down to -1.45 mV over three frames (30 decisions); the limit is 1.2 mV, so
+* a sample that never flips lies beyond the staircase and fails. inn has its own 100 ohm and
+* 1 pF, so frame re-sampling of vx does not cancel the staircase
 .func frame(t) floor((t - frame0 - 0.1u) / 16u)
 .func cycle(t) floor((t - frame0 - 0.1u) / 1u) - 16 * frame(t)
-.func decision(t) max(0, min(60, 10 * frame(t) + min(9, max(0, cycle(t) - 5))))
-binn inn_src 0 v = vcm + (time > frame0) * (0.1m * decision(time) - 3m)
+.func decision(t) max(0, min(29, 10 * frame(t) + min(9, max(0, cycle(t) - 5))))
+binn inn_src 0 v = vcm + (time > frame0) * (0.1m * decision(time) - 1.45m)
 rinn inn_src inn 100
 xcinn inn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
@@ -64,15 +70,23 @@ xotopsw topsw topsw_b vddd 0 sg13g2_buf_2
 set num_threads=1
 
 save out vddd vx vcm inn cal topsw trim5 trim4 trim3 trim2 trim1 trim0
-tran 10n 147u
+* a 50 ns step ceiling gave the same decisions as 10 ns in the samples compared
+tran 10n 90u 0 50n
 let half = v(vddd)[0] / 2
+
+* a transient that stopped early leaves every later measure at its old value: print nothing then
+let reached = time[length(time) - 1]
+if reached lt 89.9e-6
+  echo "offset: the transient stopped at $&reached s"
+  quit 1
+end
 
 * one decision a decision cycle, read at the end of its cycle
 let ones = 0
 let flips = 0
 let last = 1
 let k = 0
-while k < 61
+while k < 30
   let f = floor(k / 10)
   let at = 42.5e-6 + 16e-6 * f + 1e-6 * (5 + k - 10 * f) + 0.95e-6
   meas tran decided find v(out) at=$&at
@@ -90,18 +104,11 @@ end
 echo "trim_code = $&trim_code"
 echo "output_flips = $&flips"
 
-* a sample whose output never flips within +-3 mV has no offset to report, and fails
-if ones gt 0
-  if ones lt 61
-    let calibrated_mv = 3 - 0.1 * ones + 0.05
-    echo "calibrated_mv = $&calibrated_mv"
-    let calibrated_ok = abs(calibrated_mv) le 1.2
-    echo "calibrated_ok = $&calibrated_ok"
-  else
-    echo "calibrated_ok = 0"
-  end
-else
-  echo "calibrated_ok = 0"
-end
+* the trip lies between the last decision that gave 1 and the first that gave 0; a sample whose
+* output never flips lies beyond the staircase's end, which it gets as its figure, and fails
+let calibrated_mv = 1.5 - 0.1 * ones
+echo "calibrated_mv = $&calibrated_mv"
+let calibrated_ok = (abs(calibrated_mv) le 1.2) * (ones gt 0) * (ones lt 30)
+echo "calibrated_ok = $&calibrated_ok"
 .endc
 .end

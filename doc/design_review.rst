@@ -54,7 +54,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
    * - R7
      - The offset bench stepped the far plate of the top-plate capacitor, which each frame re-samples, so every frame tested only +0.1 to +1.0 mV.
      - moderate
-     - The staircase is applied on INN through its own 100 ohm and 1 pF, from +3 to -3 mV in 0.1 mV a decision, and a sample whose output never flips fails.
+     - The staircase is applied on INN through its own 100 ohm and 1 pF in 0.1 mV a decision, and a sample whose output never flips fails. The plan's +-3 mV is now +-1.45 mV: see P6.
      - offset deck
      - fixed in the bench. The review's check that a known 0.5 mV shift moves the reported offset by 0.5 mV is not run
    * - R8
@@ -62,7 +62,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - moderate
      - Each noise value is held for a whole clock and changes during precharge.
      - offset deck; a print of the spread of decisions at a fixed input
-     - noise held a clock: fixed. The spread print is not built and stands in signoff/pending
+     - noise held a clock: fixed, after the deck's first cut changed its value 250 ns into the evaluation (doc/failures.md). The spread print is not built and stands in signoff/pending
    * - R9
      - A row with samples and no corners ran at typical only, so the DNL seeds never met the worst corner.
      - moderate
@@ -117,3 +117,9 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - FIX_P5
      - the sign-off run's logs
      - STATE_P5B
+   * - P6
+     - The offset deck took about 4 CPU-minutes a sample under a full sign-off load, 60 samples in all, and one sample in 30 stopped with a time step too small and printed figures from stale measures.
+     - serious (CI time, a false figure)
+     - The staircase covers +1.45 to -1.45 mV (30 decisions, three frames) instead of +-3 mV: the limit is 1.2 mV, so a sample beyond the staircase fails either way, and gets the staircase's end as its figure. The step ceiling is 50 ns (the same decisions as 10 ns on the samples compared), abstol is 1e-14, and the deck prints nothing when its transient stops early.
+     - offset deck
+     - STATE_P6

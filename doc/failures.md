@@ -36,7 +36,10 @@ The tail node kept a part of the previous decision into the next one. The tail i
 The offset deck was meant to run .noise on its own comparator before the transient, so that its injected noise would follow the corner. A deck that holds a d_cosim instance runs one analysis per process: the Icarus model can't be started twice. The deck injects 125 uV rms a decision, the highest of the noise bench's estimates over the corners (98 to 121 uV) rounded up.
 
 ## Time step too small in long transients
-Four of 60 offset samples and the por deck's slow 10 us ramp stopped with "timestep too small" at a clock edge, where a sharp edge meets a node held only by MIM capacitance and gmin = 1e-15. With `abstol=1e-14` the failing offset sample ran to its end.
+The por deck's 1 ms ramp at fast 70 C stopped with "timestep too small" at the detector's trip, where the Schmitt output snaps. The deck had `trtol=1`; with the default truncation tolerance it ran to its end at every corner and temperature. In the offset deck one sample of 30 at slow 0 C stopped the same way 56 us in, during a decision; its control script went on, every later `meas` kept its old value, and it printed a trim code and an offset read from stale numbers. The deck now sets `abstol=1e-14` and prints no figure unless the transient reached its end.
 
 ## Release taken at a spurious crossing
 The startup bench took the first rising crossing of RST_N over half of VDDA as the release, and on the fast 100 us ramp found one at 0.135 V, where both are near zero. It now takes the last release before the first valid code.
+
+## Calibration noise changed in the middle of a decision
+The offset deck's seeded noise source changed its value 250 ns after each clock edge, which is inside the comparator's evaluation (CLKC high from the falling edge of CLK), while its comment said it changed during precharge. Its delay is now 750 ns, so each value is held from one precharge to the next and each decision sees one draw.
