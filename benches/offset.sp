@@ -110,5 +110,7 @@ let calibrated_mv = 1.5 - 0.1 * ones
 echo "calibrated_mv = $&calibrated_mv"
 let calibrated_ok = (abs(calibrated_mv) le 1.2) * (ones gt 0) * (ones lt 30)
 echo "calibrated_ok = $&calibrated_ok"
+* simulation time of this run, for the cpu table of the readme
+rusage time
 .endc
 .end

@@ -62,5 +62,7 @@ if reset_end gt 0.9*supply_end
 else
   echo "idle_na = never"
 end
+* simulation time of this run, for the cpu table of the readme
+rusage time
 .endc
 .end

@@ -4,6 +4,10 @@ hublume power-up: supplies ramped in ramp_us, a dc input, first valid code after
 .include spice/hublume.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* a tight current tolerance: with the default, a run stopped with a time step too small at a
+* comparator decision, where the floating top plate meets a sharp clock edge
+.option abstol=1e-14
+
 .param ramp_us=10 vin_dc=0.4
 
 vdda vdda_src 0 pwl(0 0 {ramp_us*1u} {vdd})
@@ -38,7 +42,8 @@ cloadv dvalid 0 10f
 cloadc cal_done 0 10f
 cloads sample_out 0 10f
 
-.tran 100n {ramp_us*1u+75u}
+* the slowest release comes about 5 us after the ramp, and the first code 56 clocks after it
+.tran 100n {ramp_us*1u+70u}
 
 .control
 set num_threads=1
@@ -46,5 +51,7 @@ save vdda vddd clk dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 
 save xdut.topsw xdut.rst_n xdut.xcore.vx vcm vin_src xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
 run
 wrdata startup.txt vdda vddd clk dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_done xdut.topsw xdut.rst_n xdut.xcore.vx vcm vin_src xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
+* simulation time of this run, for the cpu table of the readme
+rusage time
 .endc
 .end

@@ -102,8 +102,8 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
    * - P3
      - The photodiode deck with power-up, calibration and then a 200 us integration ran past 300 us of simulated time on the whole circuit.
      - moderate (CI time)
-     - The converter powers up at 130 us while the pixels integrate, so its frames come just before the integration ends.
-     - photodiode deck
+     - The converter powers up at 122 us while the pixels integrate. The column steps dark, bright, 1 nA, 2 nA at the falling edges of SAMPLE_OUT and holds bright until 187 us, so that the 1 nA frame, 15 us after its step, samples after the integration has ended at every corner; the deck ends at 244 us instead of 265 us with a parked frame.
+     - photodiode deck; tests/test_photodiode.py (a frame sampled before the integration ended fails)
      - changed in the bench
    * - P4
      - At slow 0 C the power-on reset releases only after the supply has reached 1.0 V on 10 us and 100 us ramps: its delay is longer than the plan's 1 us.
@@ -123,3 +123,9 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - The staircase covers +1.45 to -1.45 mV (30 decisions, three frames) instead of +-3 mV: the limit is 1.2 mV, so a sample beyond the staircase fails either way, and gets the staircase's end as its figure. The step ceiling is 50 ns (the same decisions as 10 ns on the samples compared), abstol is 1e-14, and the deck prints nothing when its transient stops early.
      - offset deck
      - STATE_P6
+   * - P7
+     - At ff, 1.3 V, 70 C the comparator's late decisions in a conversion do not follow its input: in the photodiode deck's 1 nA frame it kept the bit with the top plate 3.2, 4.7 and 5.4 mV above VCM and dropped it at 6.2 mV, so 0.2 V read 263. The first stage did see the sign (DIP fell about 4 ns before DIN out of about 40 ns), so the second stage decided against it. The same decisions moved with the simulator's step control (fast first code 513 with a 100 ns step ceiling, 510 with 5 ns).
+     - serious (photodiode rows at fast)
+     - none yet. The second stage must take the first stage's lead before both outputs have fallen; candidates are a stronger latch feed at the fast corner or a first-stage tail that tracks it, with a resolve case that checks the sign of small inputs at fast
+     - photodiode deck at fast; resolve deck
+     - open, on the pending list
