@@ -4,10 +4,6 @@ hublume power-up: supplies ramped in ramp_us, a dc input, first valid code after
 .include spice/hublume.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* a tight current tolerance: with the default, a run stopped with a time step too small at a
-* comparator decision, where the floating top plate meets a sharp clock edge
-.option abstol=1e-14
-
 .param ramp_us=10 vin_dc=0.4
 
 vdda vdda_src 0 pwl(0 0 {ramp_us*1u} {vdd})
