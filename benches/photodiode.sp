@@ -4,15 +4,8 @@ hublume pixel readout: 1 nA and 2 nA photocurrents over 200 us on 1 pF, whole co
 .include spice/hublume.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* a tight current tolerance: with the default, a run stopped with a time step too small at a
-* comparator decision, where the floating top plate meets a sharp clock edge
-.option abstol=1e-14
-
-.param ramp=10u power_on=122u
+.param ramp=10u power_on=130u
 .param integration_start=1u integration_end=201u
-* the 1 nA frame samples 15 us after the column steps to it, so a step from 187 us on
-* samples after the integration has ended
-.param armed_at=187u
 
 * the converter powers up, with its clock, while the pixels integrate, so that its first
 * frames fall just before the integration ends
@@ -37,27 +30,27 @@ gpix2 0 pixel_2na integrate 0 2n
 cpix2 pixel_2na 0 1p
 rpix2 pixel_2na 0 1e14
 
-* column: at the falling edges of SAMPLE_OUT it steps dark, bright (0.8 V), 1 nA, 2 nA; it holds
-* bright until armed_at, so that the 1 nA frame cannot sample before the integration has ended.
-* a ripple counter of toggle flip-flops, because ngspice runs one icarus model at a time
-varmed armed 0 pwl(0 0 {armed_at} 0 {armed_at+10n} {vddd})
+* column: at the falling edges of SAMPLE_OUT it steps dark, bright (0.8 V), then parks on dark until
+* the integration has ended, then 1 nA, 2 nA; a ripple counter of toggle flip-flops, because ngspice
+* runs one icarus model at a time
+varmed armed 0 pwl(0 0 {integration_end+1u} 0 {integration_end+1.01u} {vddd})
 .model column_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model column_out dac_bridge out_low=0 out_high={vddd}
 .model column_and d_and
 .model column_invert d_inverter
 .model column_toggle d_tff ic=0
 acolin [armed sample_out cal_done] [armed_d sample_out_d cal_done_d] column_in
-abright [select0_d ~select1_d ~select2_d] bright_d column_and
-ahold [bright_d ~armed_d] hold_d column_and
-astep [cal_done_d ~hold_d] step_d column_and
+apark [~select0_d select1_d ~select2_d] park_d column_and
+await [park_d ~armed_d] wait_d column_and
+astep [cal_done_d ~wait_d] step_d column_and
 acolclk sample_out_d next_d column_invert
 acol0 step_d next_d null null select0_d select0_n column_toggle
 acol1 cal_done_d select0_n null null select1_d select1_n column_toggle
 acol2 cal_done_d select1_n null null select2_d select2_n column_toggle
 acolout [select2_d select1_d select0_d] [select2 select1 select0] column_out
 bcolumn column 0 v = (v(select0) > vddd/2) * (v(select1) < vddd/2) * (v(select2) < vddd/2) * 0.8
-+ + (v(select0) < vddd/2) * (v(select1) > vddd/2) * (v(select2) < vddd/2) * v(pixel_1na)
-+ + (v(select0) > vddd/2) * (v(select1) > vddd/2) * (v(select2) < vddd/2) * v(pixel_2na)
++ + (v(select0) > vddd/2) * (v(select1) > vddd/2) * (v(select2) < vddd/2) * v(pixel_1na)
++ + (v(select0) < vddd/2) * (v(select1) < vddd/2) * (v(select2) > vddd/2) * v(pixel_2na)
 
 * pixel source follower output
 rfollower column vin 20k
@@ -82,7 +75,7 @@ cloads sample_out 0 10f
 set num_threads=1
 save vddd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topsw
 save select2 select1 select0 pixel_1na pixel_2na integrate vin xdut.xcore.vx vcm xdut.clkc xdut.rst_n cal_done
-tran 100n 244u
+tran 100n 265u
 wrdata photodiode.txt vddd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topsw select2 select1 select0 pixel_1na pixel_2na integrate
 wrdata photodiode_analog.txt vin xdut.xcore.vx vcm xdut.clkc xdut.rst_n cal_done
 meas tran cal_done_us when v(cal_done)=0.5 rise=1

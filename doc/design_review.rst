@@ -102,7 +102,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
    * - P3
      - The photodiode deck with power-up, calibration and then a 200 us integration ran past 300 us of simulated time on the whole circuit.
      - moderate (CI time)
-     - The converter powers up at 122 us while the pixels integrate. The column steps dark, bright, 1 nA, 2 nA at the falling edges of SAMPLE_OUT and holds bright until 187 us, so that the 1 nA frame, 15 us after its step, samples after the integration has ended at every corner; the deck ends at 244 us instead of 265 us with a parked frame.
+     - The converter powers up at 130 us while the pixels integrate. The column steps dark, bright, then parks on dark until the integration has ended, then 1 nA and 2 nA, at the falling edges of SAMPLE_OUT, so that the 1 nA frame samples after the integration has ended at every corner. A shorter variant without the parked frame (power-up at 122 us) stopped with a time step too small at typical and slow (doc/failures.md) and was withdrawn.
      - photodiode deck; tests/test_photodiode.py (a frame sampled before the integration ended fails)
      - changed in the bench
    * - P4

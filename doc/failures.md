@@ -48,4 +48,4 @@ The offset deck's seeded noise source changed its value 250 ns after each clock 
 At ff, 1.3 V, 70 C the photodiode deck read the 1 nA pixel (0.2 V) as 263. Its waveforms show the top plate 3.2, 4.7 and 5.4 mV above VCM at three late decisions that kept their bits, while a decision at 6.2 mV dropped its bit; the first stage's DIP fell about 4 ns ahead of DIN in each of them, so the second stage and output latch decided against the first stage. The same decisions move with the simulator's step ceiling. Not fixed yet; the rows stand on the pending list.
 
 ## A new frame timing stopped the photodiode deck
-Moving the converter's power-up from 130 us to 122 us in the photodiode deck made the typical and slow runs stop with "timestep too small" during calibration, although nothing in the circuit changed. The photodiode deck now sets `abstol=1e-14`, as the comparator and offset decks already did, and ran to its end at all three corners. The option took up to twice the run time (a startup run at slow with it had used 21 CPU-minutes when it was stopped, against under 10 without), so the startup and power decks, which ran to their ends without it, keep the default.
+Moving the converter's power-up from 130 us to 122 us in the photodiode deck, with a column that skipped the parked frame, made the typical and slow runs stop with "timestep too small" at a comparator decision, although nothing in the circuit changed. With `abstol=1e-14` the typical and fast runs reached their ends, but the slow run had used 36 CPU-minutes and not finished when it was stopped. The deck went back to a power-up at 130 us with the parked frame, which ran to its end at all three corners without the option; the offset deck and the comparator decks keep `abstol=1e-14`.
