@@ -10,8 +10,11 @@ hublume comparator offset after power-up calibration, top plate floating as in c
 .nodeset v(out)=0
 
 * a tight current tolerance: with the default, some samples stopped with a time step too small
-* at a decision, where the floating top plate meets a sharp clock edge
-.option abstol=1e-14
+* at a decision, where the floating top plate meets a sharp clock edge. with it, two samples in 60
+* still stopped at near-balanced decisions; 1 pS from every node to ground (rshunt) lets the
+* solver through them. on the top plate it is 2 pS, under 1 uV of drift over a frame. the
+* whole-converter decks must not use it: each of the 1024 mim units' inner nodes would add 1 pS to vx
+.option abstol=1e-14 rshunt=1e12
 .param release=2.2u frame0=42.5u
 
 vdda vdda 0 {vdd}
