@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults with a failing case each. The table keeps every finding, its fix and the test or run that covers it, with its state in the current design. Rows R10 to R12 come from the second review, which read the plan without simulating; each was checked here by the shortest run that shows it. Rows P1 onwards are changes to the plan, or faults in it, that simulation showed while the circuit was designed.
+Two reviews of the plan, made before design work and from the plan and the specification alone, found the faults R1 to R12. Each came with a failing case worked through the plan. The table keeps every finding, its fix and the test or run that covers it, with its state in the current design. Rows R10 to R12 come from the second review, which read the plan without simulating; each was checked here by a run of the bench that shows it. Rows P1 onwards are changes to the plan, or faults in it, that simulation showed while the circuit was designed.
 
 A state names the run that made its figure. "Sign-off run" is `signoff run signoff/hublume.toml` as `make check` starts it; "single run" is `signoff sim` of one bench at the corners named.
 
@@ -20,7 +20,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious
      - One unit trim capacitor, present only while CAL is high, shifts the search by half a step so that it rounds. The plan put it on DIN; R12 shows that side doubles the error, so it is on DIP. Step at most 1.0 mV at slow 70 C with at least +-25 mV range.
      - trim deck (cal_shift_steps, project row trim_cal_half_step; range rows); offset deck, 30 samples at slow 0 C and 70 C
-     - fixed in the comparator; offset rows in the sign-off run: STATE_R1
+     - fixed in the comparator; offset rows in the sign-off run: 58 of 60 samples ran and all lie between -0.7 and +0.9 mV; 2 samples stop with a time step too small, so offset_calibrated has no value and stands on the pending list (clean-clone sign-off run of 2026-12-20 06:30)
    * - R2
      - A Vtn + abs(Vtp) detector trips near 1.12 V at slow, so RST_N never rises on a ramp that stops at 1.0 V, and near 0.78 V at fast.
      - serious
@@ -32,7 +32,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious
      - The plates sit in the calibration state for the whole 32-clock wait (SAMPLE open, EN high, D = 0, TOPSW closed).
      - startup deck prints vx_minus_vcm_mv when TOPSW opens (project row startup_top_plate_settled) and the trim code, at a DC input of 0.4 V
-     - fixed in the controller; STATE_R3. The case at a 0 V input that the review asked for is not run
+     - fixed in the controller; VX - VCM when TOPSW opens is within 0.0012 mV at every corner and both ramps, and the first code of 0.4 V is within +1 LSB (same run). The case at a 0 V input that the review asked for is not run
    * - R4
      - A kit capacitor as the pixel follows the corner, and a frame that sampled before the integration ended reads 253 and 506.
      - serious
@@ -44,7 +44,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious
      - A NOR set-reset latch on the second-stage outputs; resolve time taken on those outputs.
      - resolve deck with +0.4, +0.4 and -0.4 mV in consecutive cycles
-     - fixed in the comparator; STATE_R5
+     - fixed in the comparator; comparator_resolve met at every corner (same run)
    * - R6
      - The last decision is registered on the edge that loads DOUT and the trim hold register, so 0.2 V reads 257, every even code is missing and the trim LSB is always 1.
      - moderate
@@ -80,13 +80,13 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious
      - SAMPLE_OUT is high from cycle 0 until the rising edge of cycle 5, after SAMPLE has opened. The photodiode deck changes pixels at the falling edge of SAMPLE_OUT, including a 0 V to 0.8 V step.
      - project rows photodiode_dark_before_step and photodiode_bright_after_step; tests/ctrl_tb.sv
-     - fixed in the controller; STATE_R11
+     - fixed in the controller; 58 of 60 samples ran and all lie between -0.7 and +0.9 mV; 2 samples stop with a time step too small, so offset_calibrated has no value and stands on the pending list (clean-clone sign-off run of 2026-12-20 06:30)1
    * - R12
      - With the calibration unit on DIN the search stops half a step early, and once the unit is removed the residual is 0.5 to 1.5 steps instead of +-0.5.
      - serious
      - The CAL unit is on DIP, present only during the search.
      - trim deck prints cal_shift_steps (project row trim_cal_half_step, 0.35 to 0.65 steps)
-     - the case held: on DIN the schematic's residual was +0.39 to +1.22 mV (trim deck at the corners). Fixed: on DIP; STATE_R12
+     - the case held: on DIN the schematic's residual was +0.39 to +1.22 mV (trim deck at the corners). Fixed: on DIP; 58 of 60 samples ran and all lie between -0.7 and +0.9 mV; 2 samples stop with a time step too small, so offset_calibrated has no value and stands on the pending list (clean-clone sign-off run of 2026-12-20 06:30)2
    * - P1
      - A floating top plate drifted 65 uV/us at typical with every driver static: ngspice's default gmin of 1e-12 S across each of the 1024 MIM units.
      - serious (simulation only)
@@ -112,17 +112,17 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - por deck
      - open
    * - P5
-     - Whole-circuit decks take longer than the plan's 2 to 5 minutes a run: STATE_P5.
+     - Whole-circuit decks take longer than the plan's 2 to 5 minutes a run: a whole-converter run takes 13 to 20 core-minutes under a full load (photodiode 15, startup up to 13, power 19), and the 60 offset samples and 63 trim runs add about 90 and 67 core-minutes; the clean-clone run took CI_MIN minutes on 8 cores.
      - serious (CI time)
-     - FIX_P5
+     - so far: benches listed longest first, the offset deck cut to three frames, the startup deck to 70 us after the ramp. Not enough: the cost is in the clock edges of about 470 PSP devices (three to four Newton iterations at 30 ms a time point) and in the number of runs; the power run, which signoff starts last, alone takes 19 minutes
      - the sign-off run's logs
-     - STATE_P5B
+     - open: the run is over the 30 minutes that the project aims at
    * - P6
      - The offset deck took about 4 CPU-minutes a sample under a full sign-off load, 60 samples in all, and one sample in 30 stopped with a time step too small and printed figures from stale measures.
      - serious (CI time, a false figure)
-     - The staircase covers +1.45 to -1.45 mV (30 decisions, three frames) instead of +-3 mV: the limit is 1.2 mV, so a sample beyond the staircase fails either way, and gets the staircase's end as its figure. The step ceiling is 50 ns (the same decisions as 10 ns on the samples compared), abstol is 1e-14, and the deck prints nothing when its transient stops early.
+     - The staircase covers +1.45 to -1.45 mV (30 decisions, three frames) instead of +-3 mV: the limit is 1.2 mV, so a sample beyond the staircase fails either way, and gets the staircase's end as its figure. The step ceiling is 50 ns (the same decisions as 10 ns on the samples compared), abstol is 1e-14 and rshunt 1e12, and the deck prints nothing when its transient stops early.
      - offset deck
-     - STATE_P6
+     - the three-frame deck takes about 1.5 core-minutes a sample; its stops at near-balanced decisions are not removed (doc/failures.md), and offset_calibrated stands on the pending list
    * - P7
      - At ff, 1.3 V, 70 C the comparator's late decisions in a conversion do not follow its input: in the photodiode deck's 1 nA frame it kept the bit with the top plate 3.2, 4.7 and 5.4 mV above VCM and dropped it at 6.2 mV, so 0.2 V read 263. The first stage did see the sign (DIP fell about 4 ns before DIN out of about 40 ns), so the second stage decided against it. The same decisions moved with the simulator's step control (fast first code 513 with a 100 ns step ceiling, 510 with 5 ns).
      - serious (photodiode rows at fast)

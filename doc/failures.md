@@ -36,7 +36,7 @@ The tail node kept a part of the previous decision into the next one. The tail i
 The offset deck was meant to run .noise on its own comparator before the transient, so that its injected noise would follow the corner. A deck that holds a d_cosim instance runs one analysis per process: the Icarus model can't be started twice. The deck injects 125 uV rms a decision, the highest of the noise bench's estimates over the corners (98 to 121 uV) rounded up.
 
 ## Time step too small in long transients
-The por deck's 1 ms ramp at fast 70 C stopped with "timestep too small" at the detector's trip, where the Schmitt output snaps. The deck had `trtol=1`; with the default truncation tolerance it ran to its end at every corner and temperature. In the offset deck one sample of 30 at slow 0 C stopped the same way 56 us in, during a decision; its control script went on, every later `meas` kept its old value, and it printed a trim code and an offset read from stale numbers. The deck now sets `abstol=1e-14` and prints no figure unless the transient reached its end. With that, two of 60 samples at slow 0 C still stopped in a sign-off run, at 48 us and 85 us, at decisions near balance. With `rshunt=1e12` in the offset deck both ran to their ends (+0.2 mV and -0.1 mV). Of six samples rerun with it that had run without it, five gave the same trim code and offset and one ended a trim step away (+0.4 mV before, -0.4 mV after), a calibration decision within noise of its threshold. The whole-converter decks cannot take the option: it would put 1 pS on VX for each of the 1024 MIM units (see the first entry).
+The por deck's 1 ms ramp at fast 70 C stopped with "timestep too small" at the detector's trip, where the Schmitt output snaps. The deck had `trtol=1`; with the default truncation tolerance it ran to its end at every corner and temperature. In the offset deck one sample of 30 at slow 0 C stopped the same way 56 us in, during a decision; its control script went on, every later `meas` kept its old value, and it printed a trim code and an offset read from stale numbers. The deck now sets `abstol=1e-14` and prints no figure unless the transient reached its end. With that, two of 60 samples at slow 0 C still stopped in a sign-off run, at 48 us and 85 us, at decisions near balance. With `rshunt=1e12` in the offset deck both ran to their ends (+0.2 mV and -0.1 mV), and of six samples rerun with it that had run without it, five gave the same trim code and offset and one ended a trim step away (+0.4 mV before, -0.4 mV after), a calibration decision within noise of its threshold. In the next sign-off run two other samples at slow 0 C (14 and 19) stopped the same way, so the option moved the failures and did not remove them; the offset_calibrated row stands on the pending list. The whole-converter decks cannot take the option: it would put 1 pS on VX for each of the 1024 MIM units (see the first entry).
 
 ## Release taken at a spurious crossing
 The startup bench took the first rising crossing of RST_N over half of VDDA as the release, and on the fast 100 us ramp found one at 0.135 V, where both are near zero. It now takes the last release before the first valid code.
