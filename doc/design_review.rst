@@ -112,7 +112,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - por deck
      - open
    * - P5
-     - Whole-circuit decks take longer than the plan's 2 to 5 minutes a run: a whole-converter run takes 13 to 20 core-minutes under a full load (photodiode 15, startup up to 13, power 19), and the 60 offset samples and 63 trim runs add about 90 and 67 core-minutes; the clean-clone run took CI_MIN minutes on 8 cores.
+     - Whole-circuit decks take longer than the plan's 2 to 5 minutes a run: a whole-converter run takes 13 to 20 core-minutes under a full load (photodiode 15, startup up to 13, power 19), and the 60 offset samples and 63 trim runs add about 90 and 67 core-minutes; the clean-clone run took 51 minutes on 8 cores.
      - serious (CI time)
      - so far: benches listed longest first, the offset deck cut to three frames, the startup deck to 70 us after the ramp. Not enough: the cost is in the clock edges of about 470 PSP devices (three to four Newton iterations at 30 ms a time point) and in the number of runs; the power run, which signoff starts last, alone takes 19 minutes
      - the sign-off run's logs
@@ -124,7 +124,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - offset deck
      - the three-frame deck takes about 1.5 core-minutes a sample; its stops at near-balanced decisions are not removed (doc/failures.md), and offset_calibrated stands on the pending list
    * - P7
-     - At ff, 1.3 V, 70 C the comparator's late decisions in a conversion do not follow its input: in the photodiode deck's 1 nA frame it kept the bit with the top plate 3.2, 4.7 and 5.4 mV above VCM and dropped it at 6.2 mV, so 0.2 V read 263. The first stage did see the sign (DIP fell about 4 ns before DIN out of about 40 ns), so the second stage decided against it. The same decisions moved with the simulator's step control (fast first code 513 with a 100 ns step ceiling, 510 with 5 ns).
+     - At ff, 1.3 V, 70 C the comparator's late decisions in a conversion do not follow its input: in the photodiode deck's 1 nA frame it kept the bit with the top plate 3.2, 4.7 and 5.4 mV above VCM and dropped it at 6.2 mV, so 0.2 V read 263. The first stage did see the sign (DIP fell about 4 ns before DIN out of about 40 ns), so the second stage decided against it. The same decisions moved with the simulator's step control (fast first code 513 with a 100 ns step ceiling, 510 with 5 ns). The trim deck at fast, with no mismatch, finds the untrimmed trip at -5.8 mV and a trim step of 1.95 mV (0.84 mV at slow), so the comparator's own balance moves far at this corner.
      - serious (photodiode rows at fast)
      - none yet. The second stage must take the first stage's lead before both outputs have fallen; candidates are a stronger latch feed at the fast corner or a first-stage tail that tracks it, with a resolve case that checks the sign of small inputs at fast
      - photodiode deck at fast; resolve deck

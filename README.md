@@ -18,7 +18,7 @@ At power-up the MOS-only power-on reset holds RST_N low from 0 V. After it relea
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone with an empty HOME, started 2026-12-20 06:30 UTC on this machine's 8 cores (`signoff run signoff/hublume.toml`, verdict VERDICT). Every figure is from the schematic: the leaf cells netlisted from xschem with estimated wire loads, nothing extracted, and no model yet. "Worst" is the value furthest from the limit over the corners the row names (tt: 1.2 V 27 C; slow: ss 1.0 V 0 C; fast: ff 1.3 V 70 C) and over its ramps, temperatures and samples.
+All figures below are from one run of `.ci/run` on a clean clone with an empty HOME, started 2026-12-20 06:30 UTC on this machine's 8 cores (`signoff run signoff/hublume.toml`, verdict SIGNOFF OPEN). Every figure is from the schematic: the leaf cells netlisted from xschem with estimated wire loads, nothing extracted, and no model yet. "Worst" is the value furthest from the limit over the corners the row names (tt: 1.2 V 27 C; slow: ss 1.0 V 0 C; fast: ff 1.3 V 70 C) and over its ramps, temperatures and samples.
 
 | row | limit | worst | corners | state |
 |---|---|---|---|---|
@@ -28,21 +28,21 @@ All figures below are from one run of `.ci/run` on a clean clone with an empty H
 | photodiode_2na | +-3 LSB | +2 LSB (514) at fast | all | met |
 | photodiode_dark_before_step (project) | +-3 LSB | +1 LSB | all | met |
 | photodiode_bright_after_step (project) | +-3 LSB | 0 LSB (1023) | all | met |
-| por_release, 10 us to 1 ms ramps | 0.8 to 1.0 V | POR_REL | all | met |
-| por_release_each_temperature (project), 0 and 70 C | 0.8 to 1.0 V | POR_REL_T | all | met |
-| por_trip_budget (project), 0 and 70 C | 0.85 to 0.95 V | POR_TRIP | all | met |
+| por_release, 10 us to 1 ms ramps | 0.8 to 1.0 V | 0.865 V (fast, 1 ms); up to 1.000 V (slow, 10 and 100 us: released once the supply has settled) | all | met |
+| por_release_each_temperature (project), 0 and 70 C | 0.8 to 1.0 V | 0.865 V (fast 70 C, 1 ms); up to 1.000 V (slow 0 C, 10 us) | all | met |
+| por_trip_budget (project), 0 and 70 C | 0.85 to 0.95 V | 0.865 V (fast 70 C) to 0.922 V (slow 70 C) | all | met |
 | first_code_clocks, 10 and 100 us ramps | at most 64 | 56 | all | met |
 | first_code_error, 0.4 V input | +-3 LSB | +1 LSB at fast | all | met |
 | startup_top_plate_settled (project) | +-0.1 mV | -0.0011 mV at tt | all | met |
-| offset_calibrated, 29 of 30 within 1.2 mV | share at least 0.966 | OFF_CAL | slow, 0 and 70 C | not measured, pending |
-| offset_calibrated_each (stretch) | +-1.2 mV | OFF_EACH | slow, 0 and 70 C | printed |
-| offset_uncalibrated (stretch) | +-25 mV | OFF_UNCAL | slow, 0 and 70 C | printed |
-| comparator_resolve, 0.4 mV | at most 200 ns | RESOLVE | all | met |
-| trim_range_positive | at least 25 mV | TRIM_POS | all | met |
-| trim_range_negative | at most -25 mV | TRIM_NEG | all | met |
-| trim_cal_half_step (project) | 0.35 to 0.65 steps | CAL_SHIFT | all | met |
-| comparator_noise (stretch), .noise estimate | at most 350 uV rms | NOISE | all | printed |
-| power, converting, logic excluded | at most 2 uW | POWER | tt | met |
+| offset_calibrated, 29 of 30 within 1.2 mV | share at least 0.966 | no value: 2 of 60 runs stopped (slow 0 C, samples 14 and 19); the other 58 all within 1.2 mV | slow, 0 and 70 C | not measured, pending |
+| offset_calibrated_each (stretch) | +-1.2 mV | -0.7 to +0.9 mV over 58 samples | slow, 0 and 70 C | printed |
+| offset_uncalibrated (stretch) | +-25 mV | -8.72 mV (70 C, sample 11); 58 samples from -8.72 to +6.59 mV | slow, 0 and 70 C | printed |
+| comparator_resolve, 0.4 mV | at most 200 ns | 66.4 ns at fast (56.3 tt, 58.4 slow) | all | met |
+| trim_range_positive | at least 25 mV | 26.2 mV at slow (33.2 tt, 52.0 fast) | all | met |
+| trim_range_negative | at most -25 mV | -26.8 mV at slow (-33.4 tt, -70.8 fast) | all | met |
+| trim_cal_half_step (project) | 0.35 to 0.65 steps | 0.449 at fast (0.532 tt, 0.520 slow) | all | met |
+| comparator_noise (stretch), .noise estimate | at most 350 uV rms | 101.7 uV at fast (98.1 tt, 101.7 slow) | all | printed |
+| power, converting, logic excluded | at most 2 uW | 0.532 uW (VDDA 0.353, VREF 0.179, VCM -0.024) | tt | met |
 | dnl, dnl_each, sndr, sndr_stretch, model_agreement | see limits | no model yet | | pending |
 | logic_bench, logic_reset, flow rows | see limits | not built yet | | pending |
 
@@ -50,9 +50,19 @@ The power deck was also run once at slow, outside CI: 0.364 uW (VDDA 0.168 uW, V
 
 Core-minutes of the same run, summed over each bench's runs from the simulation time that each deck prints (`rusage time` in run.log; the trim deck runs many short transients and prints only the last, so its figure is the runs' wall time from their folders):
 
-CPU_TABLE
+| bench | runs | core-minutes | longest run, minutes |
+|---|---|---|---|
+| photodiode | 3 | 40.2 | 14.1 |
+| startup | 6 | 51.2 | 13.1 |
+| power | 1 | 19.3 | 19.3 |
+| offset | 60 | 84.4 | 1.8 |
+| trim | 63 | 62.3 | 1.2 |
+| por | 33 | 16.3 | 0.6 |
+| resolve | 3 | 0.4 | 0.1 |
+| noise | 3 | 0.1 | 0.0 |
+| all | | 274 | |
 
-The whole run took CI_MIN minutes of wall time, against the 30 that the project aims at; see doc/design_review.rst, P5.
+The whole run took 51 minutes of wall time, against the 30 that the project aims at; see doc/design_review.rst, P5.
 
 ![power-up at typical](doc/startup_tt.png)
 
