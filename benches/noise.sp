@@ -93,7 +93,5 @@ echo "drain_v = $&middle_v"
 echo "density_10mhz_nv = $&density_nv"
 echo "density_1hz_uv = $&density_1hz_uv"
 echo "input_uv_rms = $&total"
-* simulation time of this run, for the cpu table of the readme
-rusage time
 .endc
 .end

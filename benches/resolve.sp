@@ -155,7 +155,5 @@ else
   echo "negative_ns = failed"
   echo "time_ns = failed"
 end
-* simulation time of this run, for the cpu table of the readme
-rusage time
 .endc
 .end

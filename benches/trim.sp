@@ -161,7 +161,5 @@ if valid_0 and valid_63 and valid_32 and valid_32_cal
 else
   echo "cal_shift_steps = failed"
 end
-* simulation time of this run, for the cpu table of the readme
-rusage time
 .endc
 .end

@@ -48,7 +48,7 @@ All figures below are from one run of `.ci/run` on a clean clone with an empty H
 
 The power deck was also run once at slow, outside CI: 0.364 uW (VDDA 0.168 uW, VREF 0.196 uW, VCM -0.027 uW), `signoff sim signoff/hublume.toml power --corner slow` on 2026-12-20.
 
-Core-minutes of the same run, summed over each bench's runs from the simulation time that each deck prints (`rusage time` in run.log; the trim deck runs many short transients and prints only the last, so its figure is the runs' wall time from their folders):
+Core-minutes of the same run, summed over each bench's runs. The whole-converter, por and offset decks print their simulation time (`rusage time` in run.log; the two offset runs that stopped print none); the trim, resolve and noise decks run several analyses in one run, so their figures are the runs' wall times from the file times of run.sp and run.log in their folders:
 
 | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
@@ -58,9 +58,9 @@ Core-minutes of the same run, summed over each bench's runs from the simulation 
 | offset | 60 | 84.4 | 1.8 |
 | trim | 63 | 62.3 | 1.2 |
 | por | 33 | 16.3 | 0.6 |
-| resolve | 3 | 0.4 | 0.1 |
+| resolve | 3 | 2.5 | 0.9 |
 | noise | 3 | 0.1 | 0.0 |
-| all | | 274 | |
+| all | | 276 | |
 
 The whole run took 51 minutes of wall time, against the 30 that the project aims at; see doc/design_review.rst, P5.
 
