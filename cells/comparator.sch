@@ -309,80 +309,82 @@ C {devices/lab_pin.sym} 3180 1820 0 0 {name=l186 lab=CAL}
 C {devices/lab_pin.sym} 3220 1850 0 1 {name=l187 lab=CALB}
 C {devices/lab_pin.sym} 3220 1820 0 1 {name=l188 lab=VDDA}
 T {cal line driver} 3180 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=M48 l=0.315u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=M48 l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 490 0 1 {name=l189 lab=TRIM0}
 C {devices/lab_pin.sym} 1260 520 0 0 {name=l190 lab=DIP}
 C {devices/lab_pin.sym} 1300 550 0 1 {name=l191 lab=TRIM0}
 C {devices/lab_pin.sym} 1300 520 0 1 {name=l192 lab=VSS}
-T {trim unit, l 0.315u sets the
-step near 0.84 mV at ss 0 C} 1260 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M49 l=0.315u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {trim unit, l 0.48u: step 0.94 mV
+at ss 0 C and 1.12 mV at ss 70 C,
+range +-29 mV with the array's
+wiring on dip and din} 1260 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M49 l=0.48u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 490 0 1 {name=l193 lab=TRIM1}
 C {devices/lab_pin.sym} 1580 520 0 0 {name=l194 lab=DIP}
 C {devices/lab_pin.sym} 1620 550 0 1 {name=l195 lab=TRIM1}
 C {devices/lab_pin.sym} 1620 520 0 1 {name=l196 lab=VSS}
 T {trim, 2 units} 1580 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=M50 l=0.315u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=M50 l=0.48u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 490 0 1 {name=l197 lab=TRIM2}
 C {devices/lab_pin.sym} 1900 520 0 0 {name=l198 lab=DIP}
 C {devices/lab_pin.sym} 1940 550 0 1 {name=l199 lab=TRIM2}
 C {devices/lab_pin.sym} 1940 520 0 1 {name=l200 lab=VSS}
 T {trim, 4 units} 1900 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 520 0 0 {name=M51 l=0.315u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 520 0 0 {name=M51 l=0.48u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 490 0 1 {name=l201 lab=TRIM3}
 C {devices/lab_pin.sym} 2220 520 0 0 {name=l202 lab=DIP}
 C {devices/lab_pin.sym} 2260 550 0 1 {name=l203 lab=TRIM3}
 C {devices/lab_pin.sym} 2260 520 0 1 {name=l204 lab=VSS}
 T {trim, 8 units} 2220 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 520 0 0 {name=M52 l=0.315u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 520 0 0 {name=M52 l=0.48u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 490 0 1 {name=l205 lab=TRIM4}
 C {devices/lab_pin.sym} 2540 520 0 0 {name=l206 lab=DIP}
 C {devices/lab_pin.sym} 2580 550 0 1 {name=l207 lab=TRIM4}
 C {devices/lab_pin.sym} 2580 520 0 1 {name=l208 lab=VSS}
 T {trim, 16 units} 2540 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 520 0 0 {name=M53 l=0.315u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 520 0 0 {name=M53 l=0.48u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2900 490 0 1 {name=l209 lab=TRIM5}
 C {devices/lab_pin.sym} 2860 520 0 0 {name=l210 lab=DIP}
 C {devices/lab_pin.sym} 2900 550 0 1 {name=l211 lab=TRIM5}
 C {devices/lab_pin.sym} 2900 520 0 1 {name=l212 lab=VSS}
 T {trim, 32 units} 2860 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=M54 l=0.315u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=M54 l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 750 0 1 {name=l213 lab=TRIMB0}
 C {devices/lab_pin.sym} 1260 780 0 0 {name=l214 lab=DIN}
 C {devices/lab_pin.sym} 1300 810 0 1 {name=l215 lab=TRIMB0}
 C {devices/lab_pin.sym} 1300 780 0 1 {name=l216 lab=VSS}
 T {trim, 1 unit} 1260 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M55 l=0.315u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M55 l=0.48u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 750 0 1 {name=l217 lab=TRIMB1}
 C {devices/lab_pin.sym} 1580 780 0 0 {name=l218 lab=DIN}
 C {devices/lab_pin.sym} 1620 810 0 1 {name=l219 lab=TRIMB1}
 C {devices/lab_pin.sym} 1620 780 0 1 {name=l220 lab=VSS}
 T {trim, 2 units} 1580 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 780 0 0 {name=M56 l=0.315u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 780 0 0 {name=M56 l=0.48u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 750 0 1 {name=l221 lab=TRIMB2}
 C {devices/lab_pin.sym} 1900 780 0 0 {name=l222 lab=DIN}
 C {devices/lab_pin.sym} 1940 810 0 1 {name=l223 lab=TRIMB2}
 C {devices/lab_pin.sym} 1940 780 0 1 {name=l224 lab=VSS}
 T {trim, 4 units} 1900 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 780 0 0 {name=M57 l=0.315u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 780 0 0 {name=M57 l=0.48u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 750 0 1 {name=l225 lab=TRIMB3}
 C {devices/lab_pin.sym} 2220 780 0 0 {name=l226 lab=DIN}
 C {devices/lab_pin.sym} 2260 810 0 1 {name=l227 lab=TRIMB3}
 C {devices/lab_pin.sym} 2260 780 0 1 {name=l228 lab=VSS}
 T {trim, 8 units} 2220 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 780 0 0 {name=M58 l=0.315u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 780 0 0 {name=M58 l=0.48u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 750 0 1 {name=l229 lab=TRIMB4}
 C {devices/lab_pin.sym} 2540 780 0 0 {name=l230 lab=DIN}
 C {devices/lab_pin.sym} 2580 810 0 1 {name=l231 lab=TRIMB4}
 C {devices/lab_pin.sym} 2580 780 0 1 {name=l232 lab=VSS}
 T {trim, 16 units} 2540 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 780 0 0 {name=M59 l=0.315u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 780 0 0 {name=M59 l=0.48u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2900 750 0 1 {name=l233 lab=TRIMB5}
 C {devices/lab_pin.sym} 2860 780 0 0 {name=l234 lab=DIN}
 C {devices/lab_pin.sym} 2900 810 0 1 {name=l235 lab=TRIMB5}
 C {devices/lab_pin.sym} 2900 780 0 1 {name=l236 lab=VSS}
 T {trim, 32 units} 2860 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 520 0 0 {name=M60 l=0.315u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 520 0 0 {name=M60 l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 490 0 1 {name=l237 lab=CALB}
 C {devices/lab_pin.sym} 3180 520 0 0 {name=l238 lab=DIP}
 C {devices/lab_pin.sym} 3220 550 0 1 {name=l239 lab=CALB}
@@ -390,17 +392,17 @@ C {devices/lab_pin.sym} 3220 520 0 1 {name=l240 lab=VSS}
 T {cal unit on dip raises the
 trip by half a step while cal
 is high} 3180 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 780 0 0 {name=M61 l=0.315u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 780 0 0 {name=M61 l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 750 0 1 {name=l241 lab=VDDA}
 C {devices/lab_pin.sym} 3180 780 0 0 {name=l242 lab=DIN}
 C {devices/lab_pin.sym} 3220 810 0 1 {name=l243 lab=VDDA}
 C {devices/lab_pin.sym} 3220 780 0 1 {name=l244 lab=VSS}
 T {dummy, never formed, balances
 the cal unit} 3180 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 0 2050 0 1 {name=l245 lab=DIP}
 C {devices/lab_pin.sym} 0 2110 0 1 {name=l246 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 2080 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 2080 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
 C {devices/lab_pin.sym} 320 2050 0 1 {name=l247 lab=DIN}
 C {devices/lab_pin.sym} 320 2110 0 1 {name=l248 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 640 2080 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
@@ -448,7 +450,8 @@ C {devices/lab_pin.sym} 4800 2110 0 1 {name=l276 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5120 2080 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 5120 2050 0 1 {name=l277 lab=CALB}
 C {devices/lab_pin.sym} 5120 2110 0 1 {name=l278 lab=VSS}
-T {estimated wire loads, removed once the cell is drawn} -20 2130 0 0 0.2 0.2 {}
+T {estimated wire loads, removed once the cell is drawn;
+dip and din carry the trim array's wiring} -20 2130 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=CLK}
