@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=DIP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
@@ -13,7 +13,7 @@ T {input pair: l 1u lowers vt for
 0.65 V common mode at ss 0 C,
 4 um2 a side for 2.8 mV offset
 sigma} -20 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=DIN}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=TAIL}
@@ -399,59 +399,6 @@ C {devices/lab_pin.sym} 3220 810 0 1 {name=l243 lab=VDDA}
 C {devices/lab_pin.sym} 3220 780 0 1 {name=l244 lab=VSS}
 T {dummy, never formed, balances
 the cal unit} 3180 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2050 0 1 {name=l245 lab=DIP}
-C {devices/lab_pin.sym} 0 2110 0 1 {name=l246 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 2080 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 320 2050 0 1 {name=l247 lab=DIN}
-C {devices/lab_pin.sym} 320 2110 0 1 {name=l248 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 2080 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 640 2050 0 1 {name=l249 lab=LATCHP}
-C {devices/lab_pin.sym} 640 2110 0 1 {name=l250 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 2080 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 960 2050 0 1 {name=l251 lab=LATCHN}
-C {devices/lab_pin.sym} 960 2110 0 1 {name=l252 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 2080 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1280 2050 0 1 {name=l253 lab=TRIM0}
-C {devices/lab_pin.sym} 1280 2110 0 1 {name=l254 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 2080 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2050 0 1 {name=l255 lab=TRIM1}
-C {devices/lab_pin.sym} 1600 2110 0 1 {name=l256 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 2080 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1920 2050 0 1 {name=l257 lab=TRIM2}
-C {devices/lab_pin.sym} 1920 2110 0 1 {name=l258 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2240 2080 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2240 2050 0 1 {name=l259 lab=TRIM3}
-C {devices/lab_pin.sym} 2240 2110 0 1 {name=l260 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2560 2080 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2560 2050 0 1 {name=l261 lab=TRIM4}
-C {devices/lab_pin.sym} 2560 2110 0 1 {name=l262 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2880 2080 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2880 2050 0 1 {name=l263 lab=TRIM5}
-C {devices/lab_pin.sym} 2880 2110 0 1 {name=l264 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3200 2080 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3200 2050 0 1 {name=l265 lab=TRIMB0}
-C {devices/lab_pin.sym} 3200 2110 0 1 {name=l266 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3520 2080 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3520 2050 0 1 {name=l267 lab=TRIMB1}
-C {devices/lab_pin.sym} 3520 2110 0 1 {name=l268 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3840 2080 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3840 2050 0 1 {name=l269 lab=TRIMB2}
-C {devices/lab_pin.sym} 3840 2110 0 1 {name=l270 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4160 2080 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 4160 2050 0 1 {name=l271 lab=TRIMB3}
-C {devices/lab_pin.sym} 4160 2110 0 1 {name=l272 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4480 2080 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 4480 2050 0 1 {name=l273 lab=TRIMB4}
-C {devices/lab_pin.sym} 4480 2110 0 1 {name=l274 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4800 2080 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 4800 2050 0 1 {name=l275 lab=TRIMB5}
-C {devices/lab_pin.sym} 4800 2110 0 1 {name=l276 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5120 2080 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 5120 2050 0 1 {name=l277 lab=CALB}
-C {devices/lab_pin.sym} 5120 2110 0 1 {name=l278 lab=VSS}
-T {estimated wire loads, removed once the cell is drawn;
-dip and din carry the trim array's wiring} -20 2130 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=CLK}
