@@ -134,6 +134,13 @@ proc portlabel {name layer x y} {
     select clear
 }
 
+proc netlabel {name layer x y} {
+    set x [snap $x]
+    set y [snap $y]
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
 proc tie {type x1 y1 x2 y2} {
     # type psd (substrate) or nsd (well); a contact bar 0.16 wide runs
     # along the longer side, with metal1 over the whole strip
@@ -242,24 +249,28 @@ foreach side {-1 1} {
 
 # trim banks: two mirrored 8 x 8 arrays of units at one pitch, dip on the
 # left and din on the right. Each column is one generator call of eight
-# units that share their gate poly; every unit's source and drain are
-# bridged in metal1 over its gate, and a strip on the column's outer side
-# joins the units of one bit. Bits sit at columns 0 2 5 7 (32), 1 6 (16)
-# and 3 (8), counted from the inside; column 4 holds 2, 1, 1 and the cal
-# unit (or its twin), so that the cal unit is at the array's centre.
+# units that share their gate poly, tied to the first-stage output by a
+# bar through the bottom poly contacts. Sources and drains go up to metal2
+# strips, which keep the trim lines away from the gate's metal1; bridging
+# each unit in metal1 over its gate put twice the estimated wiring on dip.
+# Bits sit at columns 0 2 5 7 (32), 1 6 (16) and 3 (8), counted from the
+# inside. Column 4 holds, from the bottom, two units of bit 1, one of bit 0,
+# the cal unit (or its twin, at the array's centre) and four of bit 2; the
+# lower segments leave on metal3 over the strips of the upper one.
 
-set column_pitch 1.4
-set column_first 5.7
+set column_pitch 1.7
+set column_first 6.0
 set unit_pitch 0.74
-set exit_y 3.35
-set jog_y 3.4
-set track_first 3.9
+set join_y 3.35
+set mixed_join_y 3.005
+set riser_y 3.5
+set track_first 4.0
 set track_pitch 0.45
-set bus_first 17.2
+set bus_first 19.7
 
 proc trim_array {side nets {targets {}}} {
-    global unit_w unit_l plain column_pitch column_first unit_pitch exit_y jog_y
-    global track_first track_pitch bus_first spine_x
+    global unit_w unit_l plain column_pitch column_first unit_pitch join_y
+    global mixed_join_y riser_y track_first track_pitch bus_first spine_x
     # nets: bit 0 to 5 and the cal unit's line
     set bit_columns {0 5 1 4 2 5 3 3 4 mixed 5 5 6 4 7 5}
     set exits {}
@@ -269,47 +280,55 @@ proc trim_array {side nets {targets {}}} {
         device $name sg13_lv_nmos $xc 0 w $unit_w l $unit_l nf 1 m 8 poverlap 1 {*}$plain
         set units {}
         for {set j 0} {$j < 8} {incr j} {
-            lassign [pin $name D$j] dx dy
-            lappend units $dy
-            rect m1 [expr {$xc - 0.56}] [expr {$dy - 0.08}] [expr {$xc + 0.56}] [expr {$dy + 0.08}]
+            lappend units [lindex [pin $name D$j] 1]
         }
-        # the poly contacts' own metal is under the minimum area
-        foreach dy $units {
-            set y [expr {$dy + $unit_pitch / 2.0}]
-            rect m1 [expr {$xc + $side * 0.22}] [expr {$y - 0.08}] [expr {$xc - $side * 0.35}] [expr {$y + 0.08}]
+        set outer [expr {$xc + $side * 0.43}]
+        set inner [expr {$xc - $side * 0.43}]
+        foreach y $units {
+            foreach x [list $outer $inner] {
+                via via1 $x $y h v
+                set edge [expr {$x + ($x > $xc ? 0.285 : -0.285)}]
+                rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] $edge [expr {$y + 0.105}]
+            }
+            # the poly contact's own metal is under the minimum area
+            set yp [expr {$y + $unit_pitch / 2.0}]
+            rect m1 [expr {$xc + $side * 0.22}] [expr {$yp - 0.08}] [expr {$xc - $side * 0.35}] [expr {$yp + 0.08}]
         }
-        set strip_x [expr {$xc + $side * 0.505}]
         set bit [dict get $bit_columns $k]
         if {$bit ne "mixed"} {
-            vwire m1 $strip_x [expr {[lindex $units 0] - 0.08}] $exit_y 0.21
-            via via1 $strip_x $exit_y v v
-            lappend exits [lindex $nets $bit] $strip_x $exit_y
+            foreach x [list $outer $inner] {
+                vwire m2 $x [expr {[lindex $units 0] - 0.145}] $join_y
+            }
+            hwire m2 $join_y [expr {$xc - 0.53}] [expr {$xc + 0.53}]
+            lappend exits [lindex $nets $bit] $outer $join_y
             continue
         }
-        # units 0 1: bit 1; unit 2: bit 0; unit 3: cal; units 4 to 7: bit 2
-        vwire m1 $strip_x [expr {[lindex $units 0] - 0.08}] [expr {[lindex $units 1] + 0.08}] 0.21
-        via via1 $strip_x [lindex $units 1] v v
-        lappend exits [lindex $nets 1] $strip_x [lindex $units 1]
-        via via1 $xc [lindex $units 2] h v
-        lappend exits [lindex $nets 0] $xc [lindex $units 2]
-        set far [expr {$xc - $side * 0.43}]
-        via via1 $far [lindex $units 3] h v
-        lappend exits [lindex $nets 6] $far [lindex $units 3]
-        set jog_x [expr {$xc + $side * 0.95}]
-        vwire m1 $strip_x [expr {[lindex $units 4] - 0.08}] [expr {$jog_y + 0.105}] 0.21
-        hwire m1 $jog_y $strip_x [expr {$jog_x + $side * 0.145}] 0.21
-        via via1 $jog_x $jog_y h v
-        lappend exits [lindex $nets 2] $jog_x $jog_y
+        set units_1 [lrange $units 0 1]
+        foreach x [list $outer $inner] {
+            vwire m2 $x [expr {[lindex $units 0] - 0.145}] [expr {[lindex $units 1] + 0.145}]
+            vwire m2 $x [expr {[lindex $units 4] - 0.145}] [expr {$mixed_join_y + 0.1}]
+        }
+        hwire m2 $mixed_join_y [expr {$xc - $side * 0.53}] [expr {$xc + $side * 0.95}]
+        set escape_x [expr {$xc + $side * 0.85}]
+        lappend exits [lindex $nets 2] $escape_x $mixed_join_y
+        foreach j {1 2 3} net [list [lindex $nets 1] [lindex $nets 0] [lindex $nets 6]] x [list $outer $xc $inner] {
+            set y [lindex $units $j]
+            hwire m2 $y [expr {$xc - 0.53}] [expr {$xc + 0.53}]
+            via via2 $x $y h v
+            vwire m3 $x $y $riser_y
+            via via2 $x $riser_y v v
+            lappend exits $net $x $riser_y
+        }
     }
 
     # gates: the bottom poly contacts of every column on one bar, to the spine
     set bar_y [expr {[lindex [pin xunit_[expr {$side < 0 ? "dip" : "din"}]_0 D0] 1] - $unit_pitch / 2.0}]
     set outer_gate [expr {$side * ($column_first + 7 * $column_pitch + 0.22)}]
-    hwire m1 $bar_y [expr {$side * ($spine_x - 0.145)}] $outer_gate
+    hwire m1 $bar_y [expr {$side * ($spine_x - 0.145)}] $outer_gate 0.16
     via via1 [expr {$side * $spine_x}] $bar_y h v
 
     # exits up to one metal3 track per line, each track out to its own
-    # vertical on the outer side
+    # vertical, or to the x that the caller gives
     set order [list [lindex $nets 5] [lindex $nets 4] [lindex $nets 3] [lindex $nets 2] [lindex $nets 1] [lindex $nets 0] [lindex $nets 6]]
     set ends {}
     set index 0
@@ -324,7 +343,7 @@ proc trim_array {side nets {targets {}}} {
         set high $bus_x
         foreach {exit_net x y0} $exits {
             if {$exit_net ne $net} continue
-            vwire m2 $x [expr {$y0 - 0.145}] [expr {$y + 0.145}]
+            vwire m2 $x [expr {$y0 - 0.1}] [expr {$y + 0.145}]
             via via2 $x $y v h
             set low [expr {min($low, $x)}]
             set high [expr {max($high, $x)}]
@@ -344,11 +363,11 @@ proc trim_array {side nets {targets {}}} {
 set dip_lines [trim_array -1 {trim0 trim1 trim2 trim3 trim4 trim5 calb}]
 # the din side's lines end under their drivers, placed so that no line
 # comes down beside another line's exit
-set driver_first 8.6
+set driver_first 9.1
 set driver_pitch 1.6
-set driver_inputs {trim2 trim1 cal trim0 trim3 trim4 trim5}
-set driver_outputs {trimb2 trimb1 calb trimb0 trimb3 trimb4 trimb5}
-set twin_x 19.9
+set driver_inputs {trim5 trim4 cal trim3 trim2 trim1 trim0}
+set driver_outputs {trimb5 trimb4 calb trimb3 trimb2 trimb1 trimb0}
+set twin_x 20.5
 set targets [dict create vdda $twin_x]
 foreach net $driver_outputs index {0 1 2 3 4 5 6} {
     dict set targets $net [expr {$driver_first + $index * $driver_pitch + 0.255}]
@@ -540,7 +559,7 @@ foreach {side lname fname} {-1 xlatch_n_p xfeed_p 1 xlatch_n_n xfeed_n} {
     rect m1 [expr {$gx - 0.3}] [expr {$gy - 0.08}] [expr {$gx + 0.3}] [expr {$gy + 0.08}]
     via via1 [expr {$side * 1.855}] $gy h v
 }
-tie psd -7.8 [lindex $rail_3 0] 19.0 [lindex $rail_3 1]
+tie psd -7.8 [lindex $rail_3 0] 19.5 [lindex $rail_3 1]
 
 # vss between the first rail and this one on the right
 set strap_vss 5.6
@@ -646,8 +665,8 @@ hwire m3 $track_3 -2.245 0.545
 vwire m2 [expr {-4.29}] $latch_n_y [expr {$track_1 + 0.145}]
 vwire m2 4.29 $latch_n_y [expr {$track_1 + 0.145}]
 
-tie nsd -7.8 [lindex $rail_4 0] 20.1 [lindex $rail_4 1]
-rect nwell -8.05 14.3 20.35 17.05
+tie nsd -7.8 [lindex $rail_4 0] 20.7 [lindex $rail_4 1]
+rect nwell -8.05 14.3 20.95 17.05
 
 # vdda between the two nwell rails on the left
 set strap_vdda -6.2
@@ -707,7 +726,7 @@ foreach net {trim0 trim1 trim2 trim3 trim4 trim5 calb} {
 hwire m3 [bus_y cal] -1.2 [expr {[dict get $bus_ends cal] + 0.145}]
 
 # clock in from the right edge, output up to the top edge
-set right_edge 20.6
+set right_edge 21.2
 set top_edge 21.0
 set bottom_edge -5.2
 hwire m3 $clock_port_y 2.4 $right_edge
@@ -730,6 +749,28 @@ foreach net {trim5 trim4 trim3 trim2 trim1 trim0 cal} {
 }
 portlabel VDDA m2 $strap_vdda 12.0
 portlabel VSS m2 $strap_vss 9.0
+
+# inner nets named as in the schematic, for the extracted netlist
+netlabel DIP m2 -$spine_x 0
+netlabel DIN m2 $spine_x 0
+netlabel TAIL m2 $tail_x 3.5
+netlabel TAIL_FEED m3 2.0 $switch_y
+netlabel CLKB m2 $clkb_x 8.0
+netlabel LATCHP m2 $drain_p 10.3
+netlabel LATCHN m2 $drain_n 10.3
+netlabel LATCH_TAIL m3 0.5 $latch_p_y
+netlabel LATCH_FEED m1 -0.3 $latch_p_y
+netlabel LATCHP_INV m2 -6.745 14.5
+netlabel LATCHN_INV m2 6.745 14.5
+netlabel SET m2 -4.745 14.5
+netlabel RESET m2 4.745 14.5
+netlabel OUTB m2 -2.1 14.0
+netlabel OUTB_STACK m1 -2.0 $logic_p_y
+netlabel OUT_STACK m1 2.0 $logic_p_y
+foreach output $driver_outputs index {0 1 2 3 4 5 6} {
+    set x [expr {$driver_first + $index * $driver_pitch + 0.255}]
+    netlabel [string toupper $output] m2 $x 14.0
+}
 
 select top cell
 file mkdir [file dirname $gds_file]
