@@ -5,13 +5,14 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := sample_switch top_switch cdac cdac_driver comparator por
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl photodiode test check clean
+.PHONY: all cells rtl layout photodiode test check clean
 
-all: cells rtl
+all: cells rtl layout
 
 cells: $(NETLISTS)
 
@@ -21,6 +22,23 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 include rtl/rtl.mk
+
+# the drawn comparator and the merged extraction that the benches simulate;
+# magic exits 0 after a script error, so each step checks its own output
+layout: build/layout/comparator.gds build/layout/comparator.spice
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/comparator.tcl < /dev/null > build/layout/comparator.log 2>&1
+	@test -s $@ || { echo "layout script wrote no gds, see build/layout/comparator.log"; exit 1; }
+
+build/layout/comparator.spice: build/layout/comparator.gds layout/extract.tcl layout/netlist.py build/cells/comparator.spice
+	@rm -f build/layout/comparator_raw.spice
+	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@test -s build/layout/comparator_raw.spice || { echo "no extraction, see build/layout/extract.log"; exit 1; }
+	$(PYTHON) layout/netlist.py build/layout/comparator_raw.spice build/cells/comparator.spice comparator > $@.tmp
+	mv $@.tmp $@
 
 photodiode: all
 	signoff sim signoff/hublume.toml photodiode --corner tt
