@@ -505,10 +505,11 @@ vwire m2 1.2 $latch_gate_p [expr {[lindex $rail_3 0] + 0.15}]
 via via1 1.2 [expr {[lindex $rail_3 0] + 0.15}] h v
 
 # cross coupling: each side's gates joined in metal1, the drains of one
-# side taken across on metal3 to the other side's gates
+# side taken across on metal3 to the other side's gates, on the channel's
+# outer tracks so that the two latch nodes couple little
 set cross_p 9.67
-set cross_n 10.12
-set clkb_y 10.57
+set cross_n 10.57
+set clkb_y 10.12
 foreach {side pname nname gate_net} {-1 xlatch_p_p xlatch_n_p latchn 1 xlatch_p_n xlatch_n_n latchp} {
     set x [expr {$side * 3.6}]
     vwire m1 $x $latch_gate_p $latch_gate_n 0.21

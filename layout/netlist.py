@@ -1,12 +1,15 @@
 """Turns Magic's merged extraction of the comparator into the netlist that
 the benches simulate: the schematic's subcircuit name and port order,
-devices without Magic's junction areas, no grounded dummies, no empty
-capacitors."""
+devices without Magic's junction areas and in the kit's post-layout mode,
+no grounded dummies, no empty capacitors."""
 
 import re
 import sys
 
 DEVICE = re.compile(r"^X\S*\s")
+# magic gives each net's whole area to one terminal, in this kit the area of
+# its metal as well, so the models' own junctions (0.34 um of diffusion
+# beside the gate, as drawn by the generator) are used instead
 AREA = re.compile(r"^(ad|as|pd|ps)=", re.IGNORECASE)
 
 
@@ -55,6 +58,10 @@ def convert(raw, ports, cell):
             if len(set(terminals)) == 1:
                 continue
             parameters = [p.replace("M=", "m=") for p in parameters]
+            # the kit's models add their own overlap and fringe estimate
+            # unless told that the wiring is extracted
+            if not any(p.startswith("pre_layout=") for p in parameters):
+                parameters.append("pre_layout=0")
             devices.append((terminals, model, parameters))
         elif fields[0][0] in "Cc":
             a, b = sorted((node(fields[1]), node(fields[2])))

@@ -25,11 +25,11 @@ class ExtractedNetlist(unittest.TestCase):
         self.assertIn('.subckt comparator IN OUT VDD VSS', text)
         self.assertTrue(text.rstrip().endswith('.ends'))
 
-    def test_devices_keep_size_and_multiplier_without_areas(self):
+    def test_devices_keep_size_and_multiplier_without_areas_post_layout(self):
         text = convert(raw_case(), ['IN', 'OUT', 'VDD', 'VSS'], 'comparator')
         devices = lines_of(text, 'X')
-        self.assertEqual(devices[0], 'X0 OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=2')
-        self.assertEqual(devices[1], 'X1 OUT IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u')
+        self.assertEqual(devices[0], 'X0 OUT IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=2 pre_layout=0')
+        self.assertEqual(devices[1], 'X1 OUT IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u pre_layout=0')
 
     def test_grounded_dummies_dropped(self):
         text = convert(raw_case(), ['IN', 'OUT', 'VDD', 'VSS'], 'comparator')
