@@ -360,19 +360,22 @@ proc trim_array {side nets {targets {}}} {
     return $ends
 }
 
-set dip_lines [trim_array -1 {trim0 trim1 trim2 trim3 trim4 trim5 calb}]
-# the din side's lines end under their drivers, placed so that no line
-# comes down beside another line's exit
+# the trim lines drive the array on one side (-1, dip's) and their
+# complements, from drivers above it, the array on the other; the drivers
+# are placed so that no line comes down beside another line's exit
+set trim_side -1
+set driver_side [expr {-$trim_side}]
+set trim_lines [trim_array $trim_side {trim0 trim1 trim2 trim3 trim4 trim5 calb}]
 set driver_first 9.1
 set driver_pitch 1.6
 set driver_inputs {trim5 trim4 cal trim3 trim2 trim1 trim0}
 set driver_outputs {trimb5 trimb4 calb trimb3 trimb2 trimb1 trimb0}
-set twin_x 20.5
+set twin_x [expr {$driver_side * 20.5}]
 set targets [dict create vdda $twin_x]
 foreach net $driver_outputs index {0 1 2 3 4 5 6} {
-    dict set targets $net [expr {$driver_first + $index * $driver_pitch + 0.255}]
+    dict set targets $net [expr {$driver_side * ($driver_first + $index * $driver_pitch + 0.255)}]
 }
-set din_lines [trim_array 1 {trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vdda} $targets]
+set complement_lines [trim_array $driver_side {trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 vdda} $targets]
 
 # substrate ties along the array bottoms, joined to the quad's ring
 foreach side {-1 1} {
@@ -560,7 +563,7 @@ foreach {side lname fname} {-1 xlatch_n_p xfeed_p 1 xlatch_n_n xfeed_n} {
     rect m1 [expr {$gx - 0.3}] [expr {$gy - 0.08}] [expr {$gx + 0.3}] [expr {$gy + 0.08}]
     via via1 [expr {$side * 1.855}] $gy h v
 }
-tie psd -7.8 [lindex $rail_3 0] 19.5 [lindex $rail_3 1]
+tie psd [expr {min(-7.8, $driver_side * 19.5)}] [lindex $rail_3 0] [expr {max(7.8, $driver_side * 19.5)}] [lindex $rail_3 1]
 
 # vss between the first rail and this one on the right
 set strap_vss 5.6
@@ -666,8 +669,8 @@ hwire m3 $track_3 -2.245 0.545
 vwire m2 [expr {-4.29}] $latch_n_y [expr {$track_1 + 0.145}]
 vwire m2 4.29 $latch_n_y [expr {$track_1 + 0.145}]
 
-tie nsd -7.8 [lindex $rail_4 0] 20.7 [lindex $rail_4 1]
-rect nwell -8.05 14.3 20.95 17.05
+tie nsd [expr {min(-7.8, $driver_side * 20.7)}] [lindex $rail_4 0] [expr {max(7.8, $driver_side * 20.7)}] [lindex $rail_4 1]
+rect nwell [expr {min(-8.05, $driver_side * 20.95)}] 14.3 [expr {max(8.05, $driver_side * 20.95)}] 17.05
 
 # vdda between the two nwell rails on the left
 set strap_vdda -6.2
@@ -683,27 +686,29 @@ proc bus_y {net} {
     global bus_first_y bus_nets track_pitch
     return [expr {$bus_first_y + [lsearch $bus_nets $net] * $track_pitch}]
 }
+set out_terminal [expr {$driver_side > 0 ? "S" : "D"}]
+set supply_terminal [expr {$driver_side > 0 ? "D" : "S"}]
 foreach input $driver_inputs output $driver_outputs index {0 1 2 3 4 5 6} {
-    set x [expr {$driver_first + $index * $driver_pitch}]
+    set x [expr {$driver_side * ($driver_first + $index * $driver_pitch)}]
     set name xdriver_$input
     place ${name}_n sg13_lv_nmos $x G $driver_gate_n w $driver_n_w l $driver_l {*}$nmos_top
     place ${name}_p sg13_lv_pmos $x G $logic_gate_p w $driver_p_w l $driver_l {*}$pmos_bottom
     vwire m1 $x $driver_gate_n $logic_gate_p 0.21
-    lassign [pin ${name}_n D] vss_x n_y
-    lassign [pin ${name}_p D] vdda_x p_y
+    lassign [pin ${name}_n $supply_terminal] vss_x n_y
+    lassign [pin ${name}_p $supply_terminal] vdda_x p_y
     rect m1 [expr {$vss_x - 0.13}] [expr {[lindex $rail_3 1] - 0.05}] [expr {$vss_x + 0.13}] $n_y
     rect m1 [expr {$vdda_x - 0.13}] $p_y [expr {$vdda_x + 0.13}] [expr {[lindex $rail_4 0] + 0.05}]
-    set out_x [lindex [pin ${name}_n S] 0]
+    set out_x [lindex [pin ${name}_n $out_terminal] 0]
     via via1 $out_x $n_y h v
     via via1 $out_x $p_y h v
     if {$output eq "calb"} {
         vwire m2 $out_x $n_y [expr {[bus_y calb] + 0.145}]
         via via2 $out_x [bus_y calb] v h
     } else {
-        set track [lindex [dict get $din_lines $output] 1]
+        set track [lindex [dict get $complement_lines $output] 1]
         vwire m2 $out_x [expr {$track - 0.145}] $p_y
     }
-    set in_x [expr {$x - 0.6}]
+    set in_x [expr {$x - $driver_side * 0.6}]
     set input_y 14.2
     via via1 $in_x $input_y h v
     rect m1 $in_x [expr {$input_y - 0.105}] $x [expr {$input_y + 0.105}]
@@ -711,20 +716,23 @@ foreach input $driver_inputs output $driver_outputs index {0 1 2 3 4 5 6} {
     via via2 $in_x [bus_y $input] v h
     dict set bus_ends $input $in_x
 }
-dict set bus_ends calb [lindex [pin xdriver_cal_n S] 0]
+dict set bus_ends calb [lindex [pin xdriver_cal_n $out_terminal] 0]
 
 # the twin's line to vdda
-vwire m2 $twin_x [expr {[lindex [dict get $din_lines vdda] 1] - 0.145}] 16.65
+vwire m2 $twin_x [expr {[lindex [dict get $complement_lines vdda] 1] - 0.145}] 16.65
 via via1 $twin_x 16.65 h v
 
-# top bus: each dip-side line rises on the outer side and runs across
+# top bus: each trim line rises on the outer side of its array and runs
+# across to its driver
 foreach net {trim0 trim1 trim2 trim3 trim4 trim5 calb} {
-    lassign [dict get $dip_lines $net] x y
+    lassign [dict get $trim_lines $net] x y
+    set end [dict get $bus_ends $net]
     vwire m2 $x [expr {$y - 0.145}] [expr {[bus_y $net] + 0.145}]
     via via2 $x [bus_y $net] v h
-    hwire m3 [bus_y $net] [expr {$x - 0.145}] [expr {[dict get $bus_ends $net] + 0.145}]
+    hwire m3 [bus_y $net] [expr {min($x, $end) - 0.145}] [expr {max($x, $end) + 0.145}]
 }
-hwire m3 [bus_y cal] -1.2 [expr {[dict get $bus_ends cal] + 0.145}]
+set end [dict get $bus_ends cal]
+hwire m3 [bus_y cal] [expr {min(-1.2, $end - 0.145)}] [expr {max(-0.8, $end + 0.145)}]
 
 # clock in from the right edge, output up to the top edge
 set right_edge 21.2
@@ -769,7 +777,7 @@ netlabel OUTB m2 -2.1 14.0
 netlabel OUTB_STACK m1 -2.0 $logic_p_y
 netlabel OUT_STACK m1 2.0 $logic_p_y
 foreach output $driver_outputs index {0 1 2 3 4 5 6} {
-    set x [expr {$driver_first + $index * $driver_pitch + 0.255}]
+    set x [expr {$driver_side * ($driver_first + $index * $driver_pitch + 0.255)}]
     netlabel [string toupper $output] m2 $x 14.0
 }
 
