@@ -48,6 +48,7 @@ test:
 
 check: all test check-rtl
 	signoff lock
+	signoff run signoff/comparator.toml
 	signoff run signoff/hublume.toml
 
 clean:
