@@ -258,9 +258,13 @@ foreach side {-1 1} {
 # the cal unit (or its twin, at the array's centre) and four of bit 2; the
 # lower segments leave on metal3 over the strips of the upper one.
 
-set column_pitch 1.7
+# the generator puts each source and drain contact 0.19 um beyond the gate;
+# the columns are spaced so that the widened contact metal of neighbours
+# stays 0.27 um apart
+set unit_contact [expr {$unit_l / 2.0 + 0.19}]
+set unit_gate_half [expr {$unit_l / 2.0 - 0.02}]
+set column_pitch [snap [expr {2 * ($unit_contact + 0.285) + 0.27}]]
 set column_first 6.0
-set unit_pitch 0.74
 set join_y 3.35
 set mixed_join_y 3.005
 set riser_y 3.5
@@ -269,8 +273,8 @@ set track_pitch 0.45
 set bus_first 19.7
 
 proc trim_array {side nets {targets {}}} {
-    global unit_w unit_l plain column_pitch column_first unit_pitch join_y
-    global mixed_join_y riser_y track_first track_pitch bus_first spine_x
+    global unit_w unit_l plain column_pitch column_first unit_contact unit_gate_half
+    global join_y mixed_join_y riser_y track_first track_pitch bus_first spine_x
     # nets: bit 0 to 5 and the cal unit's line
     set bit_columns {0 5 1 4 2 5 3 3 4 mixed 5 5 6 4 7 5}
     set exits {}
@@ -282,8 +286,13 @@ proc trim_array {side nets {targets {}}} {
         for {set j 0} {$j < 8} {incr j} {
             lappend units [lindex [pin $name D$j] 1]
         }
-        set outer [expr {$xc + $side * 0.43}]
-        set inner [expr {$xc - $side * 0.43}]
+        if {abs(abs([lindex [pin $name D0] 0] - $xc) - $unit_contact) > 0.001} {
+            error "the generator no longer puts the unit contacts $unit_contact um from the gate centre"
+        }
+        set pitch [expr {[lindex $units 1] - [lindex $units 0]}]
+        set outer [expr {$xc + $side * $unit_contact}]
+        set inner [expr {$xc - $side * $unit_contact}]
+        set strip_half [expr {$unit_contact + 0.1}]
         foreach y $units {
             foreach x [list $outer $inner] {
                 via via1 $x $y h v
@@ -291,29 +300,28 @@ proc trim_array {side nets {targets {}}} {
                 rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] $edge [expr {$y + 0.105}]
             }
             # the poly contact's own metal is under the minimum area
-            set yp [expr {$y + $unit_pitch / 2.0}]
-            rect m1 [expr {$xc + $side * 0.22}] [expr {$yp - 0.08}] [expr {$xc - $side * 0.35}] [expr {$yp + 0.08}]
+            set yp [expr {$y + $pitch / 2.0}]
+            rect m1 [expr {$xc + $side * $unit_gate_half}] [expr {$yp - 0.08}] [expr {$xc - $side * (0.57 - $unit_gate_half)}] [expr {$yp + 0.08}]
         }
         set bit [dict get $bit_columns $k]
         if {$bit ne "mixed"} {
             foreach x [list $outer $inner] {
                 vwire m2 $x [expr {[lindex $units 0] - 0.145}] $join_y
             }
-            hwire m2 $join_y [expr {$xc - 0.53}] [expr {$xc + 0.53}]
+            hwire m2 $join_y [expr {$xc - $strip_half}] [expr {$xc + $strip_half}]
             lappend exits [lindex $nets $bit] $outer $join_y
             continue
         }
-        set units_1 [lrange $units 0 1]
         foreach x [list $outer $inner] {
             vwire m2 $x [expr {[lindex $units 0] - 0.145}] [expr {[lindex $units 1] + 0.145}]
             vwire m2 $x [expr {[lindex $units 4] - 0.145}] [expr {$mixed_join_y + 0.1}]
         }
-        hwire m2 $mixed_join_y [expr {$xc - $side * 0.53}] [expr {$xc + $side * 0.95}]
-        set escape_x [expr {$xc + $side * 0.85}]
+        hwire m2 $mixed_join_y [expr {$xc - $side * $strip_half}] [expr {$xc + $side * ($unit_contact + 0.52)}]
+        set escape_x [expr {$xc + $side * ($unit_contact + 0.42)}]
         lappend exits [lindex $nets 2] $escape_x $mixed_join_y
         foreach j {1 2 3} net [list [lindex $nets 1] [lindex $nets 0] [lindex $nets 6]] x [list $outer $xc $inner] {
             set y [lindex $units $j]
-            hwire m2 $y [expr {$xc - 0.53}] [expr {$xc + 0.53}]
+            hwire m2 $y [expr {$xc - $strip_half}] [expr {$xc + $strip_half}]
             via via2 $x $y h v
             vwire m3 $x $y $riser_y
             via via2 $x $riser_y v v
@@ -322,8 +330,8 @@ proc trim_array {side nets {targets {}}} {
     }
 
     # gates: the bottom poly contacts of every column on one bar, to the spine
-    set bar_y [expr {[lindex [pin xunit_[expr {$side < 0 ? "dip" : "din"}]_0 D0] 1] - $unit_pitch / 2.0}]
-    set outer_gate [expr {$side * ($column_first + 7 * $column_pitch + 0.22)}]
+    set bar_y [expr {[lindex $units 0] - $pitch / 2.0}]
+    set outer_gate [expr {$side * ($column_first + 7 * $column_pitch + $unit_gate_half)}]
     hwire m1 $bar_y [expr {$side * ($spine_x - 0.145)}] $outer_gate 0.16
     via via1 [expr {$side * $spine_x}] $bar_y h v
 
