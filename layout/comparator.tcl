@@ -686,7 +686,7 @@ vwire m2 $strap_vdda 8.25 16.65
 via via1 $strap_vdda 8.25 h v
 via via1 $strap_vdda 16.65 h v
 
-# trim line drivers, in the logic rows on the right
+# trim line drivers, in the logic rows above the complements' array
 set driver_gate_n 13.45
 set bus_first_y 17.45
 set bus_nets {calb cal trim0 trim1 trim2 trim3 trim4 trim5}
