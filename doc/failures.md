@@ -44,8 +44,26 @@ The startup bench took the first rising crossing of RST_N over half of VDDA as t
 ## Calibration noise changed in the middle of a decision
 The offset deck's seeded noise source changed its value 250 ns after each clock edge, which is inside the comparator's evaluation (CLKC high from the falling edge of CLK), while its comment said it changed during precharge. Its delay is now 750 ns, so each value is held from one precharge to the next and each decision sees one draw.
 
-## Wrong late decisions at the fast corner (open)
+## Wrong late decisions at the fast corner
 At ff, 1.3 V, 70 C the photodiode deck read the 1 nA pixel (0.2 V) as 263. Its waveforms show the top plate 3.2, 4.7 and 5.4 mV above VCM at three late decisions that kept their bits, while a decision at 6.2 mV dropped its bit; the first stage's DIP fell about 4 ns ahead of DIN in each of them, so the second stage and output latch decided against the first stage. The same decisions move with the simulator's step ceiling. Not fixed yet; the rows stand on the pending list.
 
 ## A new frame timing stopped the photodiode deck
 Moving the converter's power-up from 130 us to 122 us in the photodiode deck, with a column that skipped the parked frame, made the typical and slow runs stop with "timestep too small" at a comparator decision, although nothing in the circuit changed. With `abstol=1e-14` the typical and fast runs reached their ends, but the slow run had used 36 CPU-minutes and not finished when it was stopped. The deck went back to a power-up at 130 us with the parked frame, which ran to its end at all three corners without the option; the offset deck and the comparator decks keep `abstol=1e-14`.
+
+## Trim range lost to the drawn array's wiring
+The first cut's trim range at slow was +26.2 mV with 3 fF estimated on DIP and DIN. With the 12 fF more that a drawn array adds, the range at slow 0 C fell to +21.2 mV (trim deck at slow, schematic with 15 fF on DIP and DIN), below the +-25 mV of the specification. The trim unit was lengthened from 0.315 um to 0.48 um: +29.3 mV at slow 0 C, with a step of 1.12 mV at slow 70 C.
+
+## Trim lines bridged over every unit in metal1
+The first drawing of the trim arrays bridged each unit's source and drain in metal1 over the gates, 0.18 to 0.21 um from the gate contacts' metal, and DIP came out at 30 fF, twice the estimate. Sources and drains now join on metal2 strips through vias, and DIP and DIN extract at 17.3 fF.
+
+## Extraction simulated with the models' own parasitics on top
+The first merged extraction of the comparator kept the models' pre-layout overlap and fringe capacitance in addition to the extracted wiring, so the trim range came out 1 mV low and the resolve time 9% long against signoff's own extraction. The project's netlist now sets the kit's post-layout switch (pre_layout=0) on every device, and a test of layout/netlist.py covers it.
+
+## Open trim source in the drawn array
+LVS found a bit-2 source on the DIP side of the mixed column left floating, because its join to the column's strip was not drawn. The join is drawn.
+
+## Trim-sides fault left the row without a value
+Once the comparator had its layout key, a trim-sides swap drawn in the layout script alone gave an extraction that no longer matched the schematic, and signoff refused to simulate it, so the fault row had no value. The planted fault now exchanges the arrays in the schematic and in the layout script together, so LVS still matches and the simulated extraction carries the swap. A slip in the layout alone is left to LVS, which the input-pair fault covers.
+
+## Power-on reset runs stopped at crossed corners
+At fs, 1.3 V and at ff with slow passives, two power-on reset runs at 0 C (1 ms and 100 us ramps) stopped with "timestep too small" on the supply node where the Schmitt output snaps, under reltol 1e-4 with gear. Both ran to their ends at reltol 1e-5 (release 0.901 V and 0.875 V), which the sign-off options now use.
