@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := sample_switch top_switch cdac cdac_driver comparator por
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl photodiode test check clean
+.PHONY: all cells rtl photodiode converge test check clean
 
 all: cells rtl
 
@@ -24,6 +24,19 @@ include rtl/rtl.mk
 
 photodiode: all
 	signoff sim signoff/hublume.toml photodiode --corner tt
+
+# the replay deck under the adopted options and under reltol 1e-6 with a quarter of the step
+# ceiling, run side by side and compared decision by decision; not part of make check
+CONVERGE_CORNER ?= fast
+
+converge: all
+	rm -rf build/converge && mkdir -p build/converge
+	signoff sim signoff/hublume.toml replay --corner $(CONVERGE_CORNER) -j 1 \
+	  --out build/converge/adopted > build/converge/adopted.txt 2>&1 & \
+	signoff sim signoff/hublume.toml replay --corner $(CONVERGE_CORNER) -j 1 \
+	  --out build/converge/tightened -D reltol=1e-6 --at tmax=25n > build/converge/tightened.txt 2>&1 & \
+	wait
+	$(PYTHON) benches/converge.py build/converge/adopted build/converge/tightened
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

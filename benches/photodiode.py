@@ -8,8 +8,9 @@ BITS = ['dout%d' % bit for bit in range(9, -1, -1)]
 SELECTS = ['select2', 'select1', 'select0']
 NAMES = ['vddd', 'dvalid'] + BITS + ['topsw'] + SELECTS + ['pixel_1na', 'pixel_2na', 'integrate']
 
-# column pixels by select counter, with the code that each must give; 2 parks the column on dark
-PIXELS = {0: ('dark', 0), 1: ('bright', 1023), 3: ('1na', 256), 4: ('2na', 512)}
+# column pixels by select counter, with the code that each must give; the column holds on bright
+# until the integration has ended, and the first bright frame is the one read after the step
+PIXELS = {0: ('dark', 0), 1: ('bright', 1023), 2: ('1na', 256), 3: ('2na', 512)}
 
 
 def selected(time, columns, when):
@@ -29,7 +30,7 @@ def photodiode_figures(time, columns):
     frames = {}
     for valid_edge, code in codes(time, columns, BITS, supply):
         sample = sampling_edge(valid_edge, topsw_falls)
-        frames[selected(time, columns, sample)] = (sample, code)
+        frames.setdefault(selected(time, columns, sample), (sample, code))
 
     figures = {}
     for select, (name, ideal) in PIXELS.items():

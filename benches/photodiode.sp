@@ -4,8 +4,10 @@ hublume pixel readout: 1 nA and 2 nA photocurrents over 200 us on 1 pF, whole co
 .include spice/hublume.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param ramp=10u power_on=130u
+.param ramp=10u power_on=135u
 .param integration_start=1u integration_end=201u
+.param tmax=100n
+.csparam tmax={tmax}
 
 * the converter powers up, with its clock, while the pixels integrate, so that its first
 * frames fall just before the integration ends
@@ -30,8 +32,8 @@ gpix2 0 pixel_2na integrate 0 2n
 cpix2 pixel_2na 0 1p
 rpix2 pixel_2na 0 1e14
 
-* column: at the falling edges of SAMPLE_OUT it steps dark, bright (0.8 V), then parks on dark until
-* the integration has ended, then 1 nA, 2 nA; a ripple counter of toggle flip-flops, because ngspice
+* column: at the falling edges of SAMPLE_OUT it steps dark, bright (0.8 V), 1 nA, 2 nA, and holds
+* on bright until the integration has ended; a ripple counter of toggle flip-flops, because ngspice
 * runs one icarus model at a time
 varmed armed 0 pwl(0 0 {integration_end+1u} 0 {integration_end+1.01u} {vddd})
 .model column_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
@@ -40,8 +42,8 @@ varmed armed 0 pwl(0 0 {integration_end+1u} 0 {integration_end+1.01u} {vddd})
 .model column_invert d_inverter
 .model column_toggle d_tff ic=0
 acolin [armed sample_out cal_done] [armed_d sample_out_d cal_done_d] column_in
-apark [~select0_d select1_d ~select2_d] park_d column_and
-await [park_d ~armed_d] wait_d column_and
+ahold [select0_d ~select1_d ~select2_d] hold_d column_and
+await [hold_d ~armed_d] wait_d column_and
 astep [cal_done_d ~wait_d] step_d column_and
 acolclk sample_out_d next_d column_invert
 acol0 step_d next_d null null select0_d select0_n column_toggle
@@ -49,8 +51,13 @@ acol1 cal_done_d select0_n null null select1_d select1_n column_toggle
 acol2 cal_done_d select1_n null null select2_d select2_n column_toggle
 acolout [select2_d select1_d select0_d] [select2 select1 select0] column_out
 bcolumn column 0 v = (v(select0) > vddd/2) * (v(select1) < vddd/2) * (v(select2) < vddd/2) * 0.8
-+ + (v(select0) > vddd/2) * (v(select1) > vddd/2) * (v(select2) < vddd/2) * v(pixel_1na)
-+ + (v(select0) < vddd/2) * (v(select1) < vddd/2) * (v(select2) > vddd/2) * v(pixel_2na)
++ + (v(select0) < vddd/2) * (v(select1) > vddd/2) * (v(select2) < vddd/2) * v(pixel_1na)
++ + (v(select0) > vddd/2) * (v(select1) > vddd/2) * (v(select2) < vddd/2) * v(pixel_2na)
+
+* the run ends 350 ns after the 2 nA frame's code, which the counter has passed by then
+bwatch watch_src 0 v = (v(select2) > vddd/2) * (v(dvalid) > 0.75*vddd)
+rwatch watch_src watch 500k
+cwatch watch 0 1p
 
 * pixel source follower output
 rfollower column vin 20k
@@ -73,13 +80,14 @@ cloads sample_out 0 10f
 
 .control
 set num_threads=1
-save vddd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topsw
+save watch vddd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topsw
 save select2 select1 select0 pixel_1na pixel_2na integrate vin xdut.xcore.vx vcm xdut.clkc xdut.rst_n cal_done
-tran 100n 265u
+stop when v(watch) > 0.5
+tran 100n 300u 0 $&tmax
 wrdata photodiode.txt vddd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 xdut.topsw select2 select1 select0 pixel_1na pixel_2na integrate
 wrdata photodiode_analog.txt vin xdut.xcore.vx vcm xdut.clkc xdut.rst_n cal_done
-meas tran cal_done_us when v(cal_done)=0.5 rise=1
-let cal_done_us = cal_done_us*1e6
+meas tran cal_done_time when v(cal_done)=0.5 rise=1
+let cal_done_us = cal_done_time*1e6
 echo "cal_done_us = $&cal_done_us"
 * simulation time of this run, for the cpu table of the readme
 rusage time

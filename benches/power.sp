@@ -5,6 +5,8 @@ hublume power: eight dc inputs converted after power-up, analog supply and refer
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param ramp=10u
+.param tmax=100n
+.csparam tmax={tmax}
 
 vdda vdda_src 0 pwl(0 0 {ramp} {vdd})
 rdda vdda_src vdda 1
@@ -51,7 +53,7 @@ cloads sample_out 0 10f
 .control
 set num_threads=1
 save vddd sample_out vdda_src vref_src vcm_src vdda#branch vref#branch vcm#branch
-tran 100n 190u
+tran 100n 190u 0 $&tmax
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 
 * eight whole frames, from the first tracking edge after calibration

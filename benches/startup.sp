@@ -5,6 +5,10 @@ hublume power-up: supplies ramped in ramp_us, a dc input, first valid code after
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param ramp_us=10 vin_dc=0.4
+.param tmax=100n
+.csparam tmax={tmax}
+* the slowest release comes about 5 us after the ramp, and the first code 56 clocks after it
+.csparam stop_time={ramp_us*1u+70u}
 
 vdda vdda_src 0 pwl(0 0 {ramp_us*1u} {vdd})
 rdda vdda_src vdda 1
@@ -38,14 +42,17 @@ cloadv dvalid 0 10f
 cloadc cal_done 0 10f
 cloads sample_out 0 10f
 
-* the slowest release comes about 5 us after the ramp, and the first code 56 clocks after it
-.tran 100n {ramp_us*1u+70u}
+* the run ends 350 ns after the first code
+bwatch watch_src 0 v = (v(dvalid) > 0.75*vddd) * (v(cal_done) > 0.75*vddd)
+rwatch watch_src watch 500k
+cwatch watch 0 1p
 
 .control
 set num_threads=1
-save vdda vddd clk dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_done
+save watch vdda vddd clk dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_done
 save xdut.topsw xdut.rst_n xdut.xcore.vx vcm vin_src xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
-run
+stop when v(watch) > 0.5
+tran 100n $&stop_time 0 $&tmax
 wrdata startup.txt vdda vddd clk dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_done xdut.topsw xdut.rst_n xdut.xcore.vx vcm vin_src xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
 * simulation time of this run, for the cpu table of the readme
 rusage time

@@ -1,5 +1,6 @@
 * hublume macro: analog core, controller co-simulated in icarus, kit standard cells as its i/o
-* Outputs are driven by sg13g2 buffers on VDDD, so their levels follow the logic supply.
+* The analog blocks' controls are driven by sg13g2 buffers on VDDD. The macro's outputs come
+* straight from the bridge at the vddd level, because no analog block hangs on them.
 
 .subckt hublume VIN VREF VCM CLK VDDA VDDD VSS DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2
 + DOUT1 DOUT0 DVALID CAL_DONE SAMPLE_OUT
@@ -23,22 +24,12 @@ actrl [out_d rst_d clk_d] [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3
 + controller
 aout [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d trim5_d
 + trim4_d trim3_d trim2_d trim1_d trim0_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
-+ sample_out_d dvalid_d cal_done_d cal_d clkc_d en_d topsw_d sample_d] [dout9_b dout8_b
-+ dout7_b dout6_b dout5_b dout4_b dout3_b dout2_b dout1_b dout0_b trim5_b trim4_b trim3_b
-+ trim2_b trim1_b trim0_b d9_b d8_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b sample_out_b
-+ dvalid_b cal_done_b cal_b clkc_b en_b topsw_b sample_b] logic_out
++ sample_out_d dvalid_d cal_done_d cal_d clkc_d en_d topsw_d sample_d] [DOUT9 DOUT8
++ DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 trim5_b trim4_b trim3_b
++ trim2_b trim1_b trim0_b d9_b d8_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b SAMPLE_OUT
++ DVALID CAL_DONE cal_b clkc_b en_b topsw_b sample_b] logic_out
 
-* logic output cells
-xodout9 DOUT9 dout9_b VDDD VSS sg13g2_buf_2
-xodout8 DOUT8 dout8_b VDDD VSS sg13g2_buf_2
-xodout7 DOUT7 dout7_b VDDD VSS sg13g2_buf_2
-xodout6 DOUT6 dout6_b VDDD VSS sg13g2_buf_2
-xodout5 DOUT5 dout5_b VDDD VSS sg13g2_buf_2
-xodout4 DOUT4 dout4_b VDDD VSS sg13g2_buf_2
-xodout3 DOUT3 dout3_b VDDD VSS sg13g2_buf_2
-xodout2 DOUT2 dout2_b VDDD VSS sg13g2_buf_2
-xodout1 DOUT1 dout1_b VDDD VSS sg13g2_buf_2
-xodout0 DOUT0 dout0_b VDDD VSS sg13g2_buf_2
+* control buffers
 xotrim5 TRIM5 trim5_b VDDD VSS sg13g2_buf_2
 xotrim4 TRIM4 trim4_b VDDD VSS sg13g2_buf_2
 xotrim3 TRIM3 trim3_b VDDD VSS sg13g2_buf_2
@@ -55,9 +46,6 @@ xod3 D3 d3_b VDDD VSS sg13g2_buf_2
 xod2 D2 d2_b VDDD VSS sg13g2_buf_2
 xod1 D1 d1_b VDDD VSS sg13g2_buf_2
 xod0 D0 d0_b VDDD VSS sg13g2_buf_2
-xosample_out SAMPLE_OUT sample_out_b VDDD VSS sg13g2_buf_2
-xodvalid DVALID dvalid_b VDDD VSS sg13g2_buf_2
-xocal_done CAL_DONE cal_done_b VDDD VSS sg13g2_buf_2
 xocal CAL cal_b VDDD VSS sg13g2_buf_2
 xoclkc CLKC clkc_b VDDD VSS sg13g2_buf_2
 xoen EN en_b VDDD VSS sg13g2_buf_2

@@ -75,7 +75,7 @@ class Codes(unittest.TestCase):
 
 class Photodiode(unittest.TestCase):
     def test_known_errors_and_signs(self):
-        time, columns = synthetic(sequence([(0, 1), (1, 1022), (2, 3), (3, 258), (4, 509)]))
+        time, columns = synthetic(sequence([(0, 1), (1, 1022), (2, 258), (3, 509)]))
         figures = photodiode_figures(time, columns)
         self.assertEqual(figures['error_dark_lsb'], 1)
         self.assertEqual(figures['error_bright_lsb'], -1)
@@ -84,23 +84,25 @@ class Photodiode(unittest.TestCase):
         self.assertAlmostEqual(figures['pixel_1na_v'], 0.1, places=6)
         self.assertAlmostEqual(figures['pixel_2na_v'], 0.2, places=6)
 
-    def test_parked_frames_are_not_dark_frames(self):
-        time, columns = synthetic(sequence([(0, 2), (1, 1023), (2, 5), (2, 0), (3, 256), (4, 512)]))
-        self.assertEqual(photodiode_figures(time, columns)['code_dark'], 2)
+    def test_bright_frame_after_the_step_is_the_one_read(self):
+        time, columns = synthetic(sequence([(0, 2), (1, 1020), (1, 1023), (2, 256), (3, 512)]))
+        self.assertEqual(photodiode_figures(time, columns)['code_bright'], 1020)
+        time, columns = synthetic(sequence([(0, 2), (1, 1023), (1, 1020), (2, 256), (3, 512)]))
+        self.assertEqual(photodiode_figures(time, columns)['code_bright'], 1023)
 
     def test_frame_sampled_before_integration_end_fails(self):
-        frames = sequence([(0, 0), (1, 1023), (2, 0), (3, 256), (4, 512)])
-        time, columns = synthetic(frames, integration_end=frames[3][0] + 0.5e-6)
+        frames = sequence([(0, 0), (1, 1023), (2, 256), (3, 512)])
+        time, columns = synthetic(frames, integration_end=frames[2][0] + 0.5e-6)
         with self.assertRaises(MeasureError):
             photodiode_figures(time, columns)
 
     def test_missing_pixel_fails(self):
-        time, columns = synthetic(sequence([(0, 0), (1, 1023), (2, 0), (3, 256)]))
+        time, columns = synthetic(sequence([(0, 0), (1, 1023), (2, 256)]))
         with self.assertRaises(MeasureError):
             photodiode_figures(time, columns)
 
     def test_code_matched_to_the_wrong_frame_fails(self):
-        time, columns = synthetic(sequence([(0, 0), (1, 1023), (2, 0), (3, 256), (4, 512)]), valid_delay=10e-6)
+        time, columns = synthetic(sequence([(0, 0), (1, 1023), (2, 256), (3, 512)]), valid_delay=10e-6)
         with self.assertRaises(MeasureError):
             photodiode_figures(time, columns)
 
