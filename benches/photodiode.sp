@@ -89,7 +89,7 @@ wrdata photodiode_analog.txt vin xdut.xcore.vx vcm xdut.clkc xdut.rst_n cal_done
 meas tran cal_done_time when v(cal_done)=0.5 rise=1
 let cal_done_us = cal_done_time*1e6
 echo "cal_done_us = $&cal_done_us"
-* simulation time of this run, for the cpu table of the readme
-rusage time
+* simulation time, iterations and time points of this run, for the cpu table of the readme
+rusage time traniter tranpoints
 .endc
 .end

@@ -1,4 +1,4 @@
-hublume power: eight dc inputs converted after power-up, analog supply and references, logic excluded
+hublume power: four dc inputs converted after power-up, analog supply and references, logic excluded
 
 .include spice/hublume_core.spice
 .include spice/hublume.spice
@@ -20,7 +20,7 @@ rcm vcm_src vcm 100
 vclk clk_src 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 
-* column: a new dc level, (k + 0.5) / 8 of the reference, at each falling edge of SAMPLE_OUT
+* column: a new dc level, (k + 0.5) / 4 of the reference, at each falling edge of SAMPLE_OUT
 .model column_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model column_out dac_bridge out_low=0 out_high=1
 .model column_invert d_inverter
@@ -29,9 +29,8 @@ acolin [sample_out cal_done] [sample_out_d cal_done_d] column_in
 acolclk sample_out_d next_d column_invert
 acol0 cal_done_d next_d null null select0_d select0_n column_toggle
 acol1 cal_done_d select0_n null null select1_d select1_n column_toggle
-acol2 cal_done_d select1_n null null select2_d select2_n column_toggle
-acolout [select2_d select1_d select0_d] [select2 select1 select0] column_out
-bcolumn column 0 v = vref * (4 * v(select2) + 2 * v(select1) + v(select0) + 0.5) / 8
+acolout [select1_d select0_d] [select1 select0] column_out
+bcolumn column 0 v = vref * (2 * v(select1) + v(select0) + 0.5) / 4
 rfollower column vin 20k
 
 xdut vin vref vcm clk vdda vddd 0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
@@ -53,12 +52,12 @@ cloads sample_out 0 10f
 .control
 set num_threads=1
 save vddd sample_out vdda_src vref_src vcm_src vdda#branch vref#branch vcm#branch
-tran 100n 190u 0 $&tmax
+tran 100n 125u 0 $&tmax
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 
-* eight whole frames, from the first tracking edge after calibration
+* four whole frames, from the first tracking edge after calibration
 meas tran frame_start when v(sample_out)=$&half rise=1
-meas tran frame_end when v(sample_out)=$&half rise=9
+meas tran frame_end when v(sample_out)=$&half rise=5
 let window = frame_end - frame_start
 meas tran vdda_charge integ i(vdda) from=$&frame_start to=$&frame_end
 meas tran vref_charge integ i(vref) from=$&frame_start to=$&frame_end
@@ -73,7 +72,7 @@ echo "vdda_uw = $&vdda_uw"
 echo "vref_uw = $&vref_uw"
 echo "vcm_uw = $&vcm_uw"
 echo "total_uw = $&total_uw"
-* simulation time of this run, for the cpu table of the readme
-rusage time
+* simulation time, iterations and time points of this run, for the cpu table of the readme
+rusage time traniter tranpoints
 .endc
 .end

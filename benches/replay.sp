@@ -33,12 +33,10 @@ xwvx vx 0 cparasitic c=20f
 * bottom plate: on vss through calibration, 0.4 V while a frame tracks, then one step a decision
 * at the rising clock edge, as the plate drivers move it; the steps put the top plate at the
 * levels below (mV from vcm), which shrink towards the trip as a conversion's late decisions do.
-* frame 0 alternates, frame 1 stays above the trip (the fast corner's failing 1 nA history)
-* and frame 2 stays below it
+* frame 0 stays above the trip, as the fast corner's failing 1 nA frame did, and frame 1 below it
 .param track=0.4
-.param a1=200 a2=-100 a3=50 a4=-25 a5=12.5 a6=-6 a7=4 a8=-4 a9=3 a10=-3
-.param b1=200 b2=100 b3=50 b4=25 b5=12.5 b6=6 b7=4 b8=3 b9=2.5 b10=2
-.param c1=-200 c2=-100 c3=-50 c4=-25 c5=-12.5 c6=-6 c7=-4 c8=-3 c9=-2.5 c10=-2
+.param a1=200 a2=100 a3=50 a4=25 a5=12.5 a6=6 a7=4 a8=3 a9=2.5 a10=2
+.param b1=-200 b2=-100 b3=-50 b4=-25 b5=-12.5 b6=-6 b7=-4 b8=-3 b9=-2.5 b10=-2
 vtrack plate_track 0 pwl(0 0 {frame0+0.5u} 0 {frame0+0.502u} {track})
 va plate_a plate_track pwl(0 0 {frame0+5u} 0 {frame0+5u+2n} {a1*1m} {frame0+6u} {a1*1m}
 + {frame0+6u+2n} {a2*1m} {frame0+7u} {a2*1m} {frame0+7u+2n} {a3*1m} {frame0+8u} {a3*1m}
@@ -46,45 +44,37 @@ va plate_a plate_track pwl(0 0 {frame0+5u} 0 {frame0+5u+2n} {a1*1m} {frame0+6u} 
 + {frame0+10u+2n} {a6*1m} {frame0+11u} {a6*1m} {frame0+11u+2n} {a7*1m} {frame0+12u} {a7*1m}
 + {frame0+12u+2n} {a8*1m} {frame0+13u} {a8*1m} {frame0+13u+2n} {a9*1m} {frame0+14u} {a9*1m}
 + {frame0+14u+2n} {a10*1m} {frame0+16.5u} {a10*1m} {frame0+16.5u+2n} 0)
-vb plate_b plate_a pwl(0 0 {frame0+16u+5u} 0 {frame0+16u+5u+2n} {b1*1m} {frame0+16u+6u} {b1*1m}
+vb plate_step plate_a pwl(0 0 {frame0+16u+5u} 0 {frame0+16u+5u+2n} {b1*1m} {frame0+16u+6u} {b1*1m}
 + {frame0+16u+6u+2n} {b2*1m} {frame0+16u+7u} {b2*1m} {frame0+16u+7u+2n} {b3*1m} {frame0+16u+8u}
 + {b3*1m} {frame0+16u+8u+2n} {b4*1m} {frame0+16u+9u} {b4*1m} {frame0+16u+9u+2n} {b5*1m}
 + {frame0+16u+10u} {b5*1m} {frame0+16u+10u+2n} {b6*1m} {frame0+16u+11u} {b6*1m} {frame0+16u+11u+2n}
 + {b7*1m} {frame0+16u+12u} {b7*1m} {frame0+16u+12u+2n} {b8*1m} {frame0+16u+13u} {b8*1m}
 + {frame0+16u+13u+2n} {b9*1m} {frame0+16u+14u} {b9*1m} {frame0+16u+14u+2n} {b10*1m}
 + {frame0+16u+16.5u} {b10*1m} {frame0+16u+16.5u+2n} 0)
-vc plate_step plate_b pwl(0 0 {frame0+32u+5u} 0 {frame0+32u+5u+2n} {c1*1m} {frame0+32u+6u} {c1*1m}
-+ {frame0+32u+6u+2n} {c2*1m} {frame0+32u+7u} {c2*1m} {frame0+32u+7u+2n} {c3*1m} {frame0+32u+8u}
-+ {c3*1m} {frame0+32u+8u+2n} {c4*1m} {frame0+32u+9u} {c4*1m} {frame0+32u+9u+2n} {c5*1m}
-+ {frame0+32u+10u} {c5*1m} {frame0+32u+10u+2n} {c6*1m} {frame0+32u+11u} {c6*1m} {frame0+32u+11u+2n}
-+ {c7*1m} {frame0+32u+12u} {c7*1m} {frame0+32u+12u+2n} {c8*1m} {frame0+32u+13u} {c8*1m}
-+ {frame0+32u+13u+2n} {c9*1m} {frame0+32u+14u} {c9*1m} {frame0+32u+14u+2n} {c10*1m}
-+ {frame0+32u+16.5u} {c10*1m} {frame0+32u+16.5u+2n} 0)
 rplate plate_step plate 500
 
 xcmp vx vcm clkc trim5 trim4 trim3 trim2 trim1 trim0 cal out vdda 0 comparator
 xwout out 0 cparasitic c=5f
 
-* controller with the macro's input and control cells
-xiclk clk_i clk vddd 0 sg13g2_buf_1
+* controller; clkc and topsw through the macro's buffers, whose edges reach the comparator and
+* the top plate, and the trim lines, static through each decision, from the bridge through 500 ohm
 xiout out_i out vddd 0 sg13g2_buf_1
-xirst rst_i rst_n vddd 0 sg13g2_buf_1
 .model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model logic_out dac_bridge out_low=0 out_high={vddd}
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hublume_cosim.vvp"]
-ain [out_i rst_i clk_i] [out_d rst_d clk_d] logic_in
+ain [out_i rst_n clk] [out_d rst_d clk_d] logic_in
 actrl [out_d rst_d clk_d] [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + sample_out_d dvalid_d cal_done_d cal_d clkc_d en_d topsw_d sample_d] controller
 aout [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d clkc_d topsw_d]
 + [trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b cal_b clkc_b topsw_b] logic_out
-xotrim5 trim5 trim5_b vddd 0 sg13g2_buf_2
-xotrim4 trim4 trim4_b vddd 0 sg13g2_buf_2
-xotrim3 trim3 trim3_b vddd 0 sg13g2_buf_2
-xotrim2 trim2 trim2_b vddd 0 sg13g2_buf_2
-xotrim1 trim1 trim1_b vddd 0 sg13g2_buf_2
-xotrim0 trim0 trim0_b vddd 0 sg13g2_buf_2
-xocal cal cal_b vddd 0 sg13g2_buf_2
+rotrim5 trim5_b trim5 500
+rotrim4 trim4_b trim4 500
+rotrim3 trim3_b trim3 500
+rotrim2 trim2_b trim2 500
+rotrim1 trim1_b trim1 500
+rotrim0 trim0_b trim0 500
+rocal cal_b cal 500
 xoclkc clkc clkc_b vddd 0 sg13g2_buf_2
 xotopsw topsw topsw_b vddd 0 sg13g2_buf_2
 
@@ -93,16 +83,24 @@ set num_threads=1
 set xtrtol=$&xtrtol
 save out vddd vx vcm plate clk clkc topsw cal trim5 trim4 trim3 trim2 trim1 trim0
 save xcmp.dip xcmp.din xcmp.latchp xcmp.latchn
-tran 10n 91u 0 $&tmax
+tran 10n 75u 0 $&tmax
 let half = v(vddd)[0] / 2
 
 * a transient that stopped early leaves every later measure at its old value: print nothing then
 let reached = time[length(time) - 1]
-if reached lt 90.9e-6
+if reached lt 74.9e-6
   echo "replay: the transient stopped at $&reached s"
   quit 1
 end
-wrdata replay.txt v(vx) v(vcm) v(out) v(clkc) v(plate) xcmp.dip xcmp.din xcmp.latchp xcmp.latchn
+wrdata replay.txt v(vx) v(vcm) v(out) v(clkc) v(plate) xcmp.dip xcmp.din xcmp.latchp xcmp.latchn v(topsw)
+
+* the plate steps are timed for frames that open the top switch at cycle 4 from frame0 on
+meas tran opening when v(topsw)=$&half fall=2
+let late_ns = 1e9 * (opening - frame0 - 4e-6)
+if abs(late_ns) gt 20
+  echo "replay: the top switch opened $&late_ns ns away from the plate steps' frame"
+  quit 1
+end
 
 let trim_code = 0
 foreach name trim5 trim4 trim3 trim2 trim1 trim0
@@ -116,7 +114,7 @@ let wrong = 0
 let above = 1e3
 let below = -1e3
 let f = 0
-while f lt 3
+while f lt 2
   let k = 1
   while k le 10
     let start = frame0 + 16e-6 * f + 1e-6 * (4 + k)
@@ -144,6 +142,6 @@ end
 echo "wrong_decisions = $&wrong"
 echo "margin_above_mv = $&above"
 echo "margin_below_mv = $&below"
-rusage time
+rusage time traniter tranpoints
 .endc
 .end

@@ -54,7 +54,7 @@ save xdut.topsw xdut.rst_n xdut.xcore.vx vcm vin_src xdut.trim5 xdut.trim4 xdut.
 stop when v(watch) > 0.5
 tran 100n $&stop_time 0 $&tmax
 wrdata startup.txt vdda vddd clk dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_done xdut.topsw xdut.rst_n xdut.xcore.vx vcm vin_src xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
-* simulation time of this run, for the cpu table of the readme
-rusage time
+* simulation time, iterations and time points of this run, for the cpu table of the readme
+rusage time traniter tranpoints
 .endc
 .end
