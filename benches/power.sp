@@ -29,9 +29,15 @@ acolin [sample_out cal_done] [sample_out_d cal_done_d] column_in
 acolclk sample_out_d next_d column_invert
 acol0 cal_done_d next_d null null select0_d select0_n column_toggle
 acol1 cal_done_d select0_n null null select1_d select1_n column_toggle
-acolout [select1_d select0_d] [select1 select0] column_out
+acol2 cal_done_d select1_n null null select2_d select2_n column_toggle
+acolout [select2_d select1_d select0_d] [select2 select1 select0] column_out
 bcolumn column 0 v = vref * (2 * v(select1) + v(select0) + 0.5) / 4
 rfollower column vin 20k
+
+* the run ends 350 ns after the fifth frame starts, once the counter has passed four
+bwatch watch_src 0 v = v(select2) * (v(sample_out) > vddd/2)
+rwatch watch_src watch 500k
+cwatch watch 0 1p
 
 xdut vin vref vcm clk vdda vddd 0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + dvalid cal_done sample_out hublume
@@ -51,7 +57,8 @@ cloads sample_out 0 10f
 
 .control
 set num_threads=1
-save vddd sample_out vdda_src vref_src vcm_src vdda#branch vref#branch vcm#branch
+save watch vddd sample_out vdda_src vref_src vcm_src vdda#branch vref#branch vcm#branch
+stop when v(watch) > 0.5
 tran 100n 125u 0 $&tmax
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 

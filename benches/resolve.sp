@@ -3,6 +3,8 @@ Comparator resolve time, 0.4 mV beyond the measured trip point
 * integration settings as in the trim testbench
 .option method=gear trtol=1 abstol=1e-14
 .param code=0 vdiff=0 overdrive=0
+.param tmax=1n
+.csparam tmax={tmax}
 
 * start the output latch low, so that the first decision shows a rising out
 .nodeset v(out)=0
@@ -72,7 +74,7 @@ while index lt 2
     let middle = (low + high)/2
     alterparam vdiff = $&middle
     reset
-    tran 1n 250n 0 1n
+    tran 1n 250n 0 $&tmax
     let last = length(time) - 1
     let out_high = v(out)[last] gt v(vdda)[last]/2
     setplot const
@@ -93,7 +95,7 @@ while index lt 2
   alterparam vdiff = $&trip
   alterparam overdrive = 0.4m
   reset
-  tran 1n 3u 0 1n
+  tran 1n 3u 0 $&tmax
   let half = v(vdda)[0]/2
   meas tran positive_1 max v(xdut.latchp) from=20n to=520n
   meas tran negative_1 max v(xdut.latchn) from=20n to=520n
