@@ -24,10 +24,10 @@ actrl [out_d rst_d clk_d] [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3
 + controller
 aout [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d trim5_d
 + trim4_d trim3_d trim2_d trim1_d trim0_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
-+ sample_out_d dvalid_d cal_done_d cal_d clkc_d en_d topsw_d sample_d] [DOUT9 DOUT8
-+ DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 trim5_b trim4_b trim3_b
-+ trim2_b trim1_b trim0_b d9_b d8_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b SAMPLE_OUT
-+ DVALID CAL_DONE cal_b clkc_b en_b topsw_b sample_b] logic_out
++ sample_out_d dvalid_d cal_done_d cal_d clkc_d en_d topsw_d sample_d] [DOUT9 DOUT8 DOUT7 DOUT6
++ DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b d9_b d8_b d7_b
++ d6_b d5_b d4_b d3_b d2_b d1_b d0_b SAMPLE_OUT DVALID CAL_DONE cal_b clkc_b en_b topsw_b sample_b]
++ logic_out
 
 * control buffers
 xotrim5 TRIM5 trim5_b VDDD VSS sg13g2_buf_2
