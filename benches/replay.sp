@@ -2,8 +2,8 @@ hublume comparator replay: power-up calibration, then conversions whose late dec
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param tmax=100n xtrtol=1
-.csparam tmax={tmax} xtrtol={xtrtol}
+.param tmax=100n
+.csparam tmax={tmax}
 
 * the nor latch has a metastable operating point at half supply
 .nodeset v(out)=0
@@ -80,7 +80,6 @@ xotopsw topsw topsw_b vddd 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-set xtrtol=$&xtrtol
 save out vddd vx vcm plate clk clkc topsw cal trim5 trim4 trim3 trim2 trim1 trim0
 save xcmp.dip xcmp.din xcmp.latchp xcmp.latchn
 tran 10n 75u 0 $&tmax
