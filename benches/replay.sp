@@ -5,8 +5,9 @@ hublume comparator replay: power-up calibration, then conversions whose late dec
 .param tmax=100n
 .csparam tmax={tmax}
 
-* the nor latch has a metastable operating point at half supply
-.nodeset v(out)=0
+* the run starts from rest with the nor latch low: at reltol 1e-5 the operating point failed
+* in every fallback at slow on the extracted comparator, and the latch's balanced point is metastable
+.ic v(out)=0
 
 .param release=2.2u frame0=42.5u
 .csparam frame0={frame0}
@@ -82,7 +83,7 @@ xotopsw topsw topsw_b vddd 0 sg13g2_buf_2
 set num_threads=1
 save out vddd vx vcm plate clk clkc topsw cal trim5 trim4 trim3 trim2 trim1 trim0
 save xcmp.dip xcmp.din xcmp.latchp xcmp.latchn
-tran 10n 75u 0 $&tmax
+tran 10n 75u 0 $&tmax uic
 let half = v(vddd)[0] / 2
 
 * a transient that stopped early leaves every later measure at its old value: print nothing then

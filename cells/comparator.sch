@@ -112,14 +112,17 @@ C {devices/lab_pin.sym} 300 780 0 0 {name=l58 lab=LATCHP}
 C {devices/lab_pin.sym} 340 810 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 340 780 0 1 {name=l60 lab=VSS}
 T {matched to its twin} 300 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=M16 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 750 0 1 {name=l61 lab=LATCHP}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l62 lab=DIP}
 C {devices/lab_pin.sym} 660 810 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 660 780 0 1 {name=l64 lab=VSS}
 T {holds latchp low until dip
-falls, long for low offset} 620 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=M17 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+falls; short, so that its higher
+threshold lets the latch start
+while dip and din still differ
+at ff 70 C} 620 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 750 0 1 {name=l65 lab=LATCHN}
 C {devices/lab_pin.sym} 940 780 0 0 {name=l66 lab=DIN}
 C {devices/lab_pin.sym} 980 810 0 1 {name=l67 lab=VSS}

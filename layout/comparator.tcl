@@ -17,7 +17,7 @@ set latch_switch_l 0.13
 set latch_w 0.3
 set latch_l 1.0
 set feed_w 0.5
-set feed_l 0.5
+set feed_l 0.13
 set logic_n_w 0.3
 set logic_p_w 0.6
 set logic_l 0.13
@@ -556,9 +556,12 @@ vwire m1 $switch_gate_x $latch_gate_p $clkb_y 0.21
 foreach {side lname fname} {-1 xlatch_n_p xfeed_p 1 xlatch_n_n xfeed_n} {
     set outer [lindex [pin $lname [expr {$side < 0 ? "D" : "S"}]] 0]
     set inner_vss [lindex [pin $lname [expr {$side < 0 ? "S" : "D"}]] 0]
-    lassign [pin $fname [expr {$side < 0 ? "D" : "S"}]] feed_x feed_y
+    lassign [pin $fname [expr {$side < 0 ? "D" : "S"}]] feed_contact feed_y
     set feed_vss [lindex [pin $fname [expr {$side < 0 ? "S" : "D"}]] 0]
     via via1 $outer $latch_n_y h v
+    # the drain's via sits where a 0.5 um device's would, clear of the gate's via
+    set feed_x [snap [expr {$feed_contact + $side * max(0.0, 0.5 - $feed_l) / 2.0}]]
+    rect m1 [expr {min($feed_contact, $feed_x) - 0.13}] [expr {$feed_y - 0.105}] [expr {max($feed_contact, $feed_x) + 0.13}] [expr {$feed_y + 0.105}]
     via via1 $feed_x $feed_y h v
     widen $lname [expr {$side < 0 ? "D" : "S"}] $side
     hwire m2 $latch_n_y [expr {$outer + $side * 0.1}] [expr {$feed_x - $side * 0.1}]
