@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := sample_switch top_switch cdac cdac_driver comparator por
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl photodiode test check clean
+.PHONY: all cells rtl photodiode ladder test check clean
 
 all: cells rtl
 
@@ -24,6 +24,14 @@ include rtl/rtl.mk
 
 photodiode: all
 	signoff sim signoff/hublume.toml photodiode --corner tt
+
+# offset and trim benches at slow under the sign-off settings and with reltol 1e-6 and a quarter
+# of the step ceiling, samples 14 and 19 at 0 C and 70 C; outside CI, about an hour on two cores
+ladder: all
+	$(PYTHON) benches/ladder.py offset --seeds $(LADDER_SEEDS)
+	$(PYTHON) benches/ladder.py trim --seeds $(LADDER_SEEDS)
+
+LADDER_SEEDS ?= 14,19
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

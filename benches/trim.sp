@@ -5,6 +5,8 @@ Comparator trim bank: trip point against trim code and cal, by bisection
 * step too small where the output latch flips
 .option method=gear trtol=1 abstol=1e-14
 .param code=32 cal=0 vdiff=0
+.csparam all_searches={all_searches}
+.csparam step_ceiling={step_ceiling}
 
 * start the output latch in a defined state: the symmetric operating point
 * of the nor latch is metastable and stalls the first clock edge
@@ -49,7 +51,7 @@ xlogic out_logic out vddd 0 sg13g2_buf_2
 set num_threads=1
 save v(out) v(xdut.latchp) v(xdut.latchn) v(vdda)
 
-* searches: code 0, code 63, code 32, code 32 with cal
+* searches: code 0, code 63, code 32, code 32 with cal; a mismatch run needs code 32 alone
 setplot const
 let search_code = vector(4)
 let search_code[0] = 0
@@ -65,7 +67,12 @@ let valid = 0*vector(4)
 * 256 mV; the comparator resets its tail in every precharge, so this first
 * decision equals one in a running frame
 let search = 0
-while search lt 4
+let last_search = 3
+if all_searches eq 0
+  let search = 2
+  let last_search = 2
+end
+while search le last_search
   let code_now = search_code[search]
   let cal_now = search_cal[search]
   alterparam code = $&code_now
@@ -80,7 +87,7 @@ while search lt 4
     let middle = (low + high)/2
     alterparam vdiff = $&middle
     reset
-    tran 1n 250n 0 1n
+    tran 1n 250n 0 $&step_ceiling
     let last = length(time) - 1
     let half = v(vdda)[last]/2
     let positive = vecmax(v(xdut.latchp)) gt half
@@ -112,9 +119,18 @@ while search lt 4
 end
 
 * figures; a search that never saw both answers, or a trial without a decision, fails its figures
+let trip_32 = trip[2]
+if valid[2]
+  echo "uncalibrated_mv = $&trip_32"
+else
+  echo "uncalibrated_mv = failed"
+end
+if all_searches eq 0
+  quit 0
+end
+
 let trip_0 = trip[0]
 let trip_63 = trip[1]
-let trip_32 = trip[2]
 let trip_32_cal = trip[3]
 let range_positive = -trip_63
 let range_negative = -trip_0
@@ -142,11 +158,6 @@ if valid_0 and valid_63
   echo "step_mv = $&step"
 else
   echo "step_mv = failed"
-end
-if valid_32
-  echo "uncalibrated_mv = $&trip_32"
-else
-  echo "uncalibrated_mv = failed"
 end
 if valid_32 and valid_32_cal
   echo "cal_shift_mv = $&cal_shift"

@@ -1,0 +1,79 @@
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicerun import ROOT, figures
+
+MODELS = '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models'
+STDCELLS = '$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
+CELLS = {'offset': ['comparator', 'top_switch'], 'trim': ['comparator']}
+SETTINGS = {
+    'signoff': [],
+    'tight': ['--option', 'reltol=1e-6', '--ceiling-divider', '4'],
+}
+
+
+def header(temp, seed):
+    models = os.path.expandvars(MODELS)
+    return '\n'.join([
+        '* slow temp=%s sample %s' % (temp, seed),
+        '.lib %s/cornerMOSlv.lib mos_ss_mismatch' % models,
+        '.lib %s/cornerMOShv.lib mos_ss_mismatch' % models,
+        '.lib %s/cornerRES.lib res_wcs_mismatch' % models,
+        '.lib %s/cornerCAP.lib cap_wcs_mismatch' % models,
+        '.lib %s/cornerHBT.lib hbt_wcs_mismatch' % models,
+        '.lib %s/cornerDIO.lib dio_ss' % models,
+        '.option seed=%s reltol=1e-4 gmin=1e-15 method=gear' % seed,
+        '.temp %s' % temp,
+        '.param vdd=1.0', '.param vddd=1.0', '.param vref=0.8', '.param vcm=0.65', ''])
+
+
+def run(bench, setting, temp, seed, out):
+    folder = os.path.join(out, bench, setting, 'temp_%s_sample_%s' % (temp, seed))
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, 'header.spice'), 'w') as handle:
+        handle.write(header(temp, seed))
+    with open(os.path.join(folder, 'cells.spice'), 'w') as handle:
+        for cell in CELLS[bench]:
+            with open(os.path.join(ROOT, 'build', 'cells', cell + '.spice')) as source:
+                handle.write(source.read() + '\n')
+        handle.write('.include %s\n' % os.path.expandvars(STDCELLS))
+    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_SEED=str(seed),
+                       SIGNOFF_HEADER=os.path.join(folder, 'header.spice'),
+                       SIGNOFF_NETLIST=os.path.join(folder, 'cells.spice'))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, 'benches', bench + '.py')] + SETTINGS[setting],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    with open(os.path.join(folder, 'bench.log'), 'w') as handle:
+        handle.write(result.stdout + result.stderr)
+    return bench, setting, temp, seed, result.returncode, figures(result.stdout)
+
+
+def main():
+    parser = argparse.ArgumentParser(description='one bench at slow under sign-off and tightened settings')
+    parser.add_argument('bench', choices=sorted(CELLS))
+    parser.add_argument('--temps', default='0,70')
+    parser.add_argument('--seeds', default='14,19')
+    parser.add_argument('--settings', default='signoff,tight')
+    parser.add_argument('-j', type=int, default=2)
+    parser.add_argument('--out', default=os.path.join(ROOT, 'build', 'ladder'))
+    arguments = parser.parse_args()
+
+    jobs = [(arguments.bench, setting, temp, seed, arguments.out)
+            for temp in arguments.temps.split(',') for seed in arguments.seeds.split(',')
+            for setting in arguments.settings.split(',')]
+    with ThreadPoolExecutor(arguments.j) as pool:
+        results = list(pool.map(lambda job: run(*job), jobs))
+
+    failed = 0
+    for bench, setting, temp, seed, status, values in results:
+        shown = ' '.join('%s=%s' % (name, value) for name, value in values.items())
+        print('%s %s temp=%s sample=%s exit=%d %s' % (bench, setting, temp, seed, status, shown))
+        failed += status != 0
+    return 1 if failed else 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,66 @@
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIGURE = re.compile(r'^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$')
+
+
+class SimulationError(Exception):
+    pass
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            values[match.group(1)] = match.group(2)
+    return values
+
+
+def compose(template, params, header, netlist, extra=()):
+    """The template's body under the run's models and cells, params ahead of it and extra lines at its end."""
+    with open(template) as handle:
+        lines = handle.read().splitlines()
+    title, body = lines[0], lines[1:]
+
+    # the kit's cells come with the run's netlist
+    body = [line for line in body if not (line.lower().startswith('.include') and 'sg13g2_stdcell' in line)]
+
+    deck = [title, '.include %s' % header, '.include %s' % netlist]
+    deck += ['.param %s=%s' % (name, value) for name, value in params.items()]
+    body = [line.replace('$ROOT', ROOT) for line in body]
+
+    # extra lines go ahead of the control section, so that their options come last
+    ends = [index for index, line in enumerate(body) if line.strip().lower() in ('.control', '.end')]
+    if not ends:
+        raise SimulationError('%s has neither a control section nor an .end line' % template)
+    body[ends[0]:ends[0]] = list(extra)
+    return '\n'.join(deck + body) + '\n'
+
+
+def simulate(deck, name, folder):
+    path = os.path.join(folder, name + '.sp')
+    log = os.path.join(folder, name + '.log')
+    with open(path, 'w') as handle:
+        handle.write(deck)
+    with open(log, 'w') as output:
+        status = subprocess.run(['ngspice', '-b', path], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    if status != 0:
+        raise SimulationError('%s: ngspice exited with %d, see %s' % (name, status, log))
+    return figures(text)
+
+
+def need(values, names, run):
+    missing = [name for name in names if not isinstance(values.get(name), float)]
+    if missing:
+        raise SimulationError('%s printed no number for %s' % (run, ', '.join(missing)))
+    return [values[name] for name in names]
