@@ -148,7 +148,7 @@ def main():
         passed = abs(offset) <= 1.2 and 0 < ones < len(STAIRCASE)
         print('trim_code = %d' % code)
         print('output_flips = %d' % flips)
-        print('calibrated_mv = %.4g' % offset)
+        print('calibrated_mv = %.4g' % round(offset, 6))
         print('calibrated_ok = %d' % passed)
         print('cpu_offset_s = %.1f' % (child_cpu() - start))
         if not nominal:
@@ -171,8 +171,8 @@ def main():
         print('decision_spread_uv = %.4g' % (gain * noise_uv))
         print('decision_spread_ratio = %.4g' % gain)
         print('decision_spread_disagreeing = %d' % wrong)
-        print('shifted_mv = %.4g' % shifted)
-        print('shift_response_mv = %.4g' % shift_response(offset, shifted, code, check_code))
+        print('shifted_mv = %.4g' % round(shifted, 6))
+        print('shift_response_mv = %.4g' % round(shift_response(offset, shifted, code, check_code), 6))
         print('cpu_checks_s = %.1f' % (child_cpu() - start))
     except (SimulationError, MeasureError, WaveError) as error:
         print('offset: %s' % error)

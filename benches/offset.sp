@@ -5,13 +5,16 @@ Hublume comparator offset after power-up calibration, top plate floating as in c
 
 * reltol 1e-5: at 1e-4 single samples stopped with a time step too small at the onset of the
 * latch's regeneration. gmin back at the simulator's default, because this deck holds one mim
-* and not the cdac's 1024 (below 0.1 uv/us of drift on vx), and with 1e-15 the operating point fails
+* and not the cdac's 1024 (below 0.1 uv/us of drift on vx)
 .option method=trap reltol=1e-5 gmin=1e-12
 .csparam step_ceiling={step_ceiling}
 .csparam stop_time={stop_time}
 
-* the nor latch has a metastable operating point at half supply
-.nodeset v(out)=0
+* the transient starts from rest (uic): at reltol 1e-5 the operating point of some samples failed
+* in every fallback. the controller holds reset until 2.2 us and closes the top switch, so every
+* node has settled long before the trim search. the nor latch starts at 0, away from its
+* metastable point
+.ic v(out)=0
 
 .param release=2.2u
 vdda vdda 0 {vdd}
@@ -62,9 +65,13 @@ xotopsw topsw topsw_b vddd 0 sg13g2_buf_2
 set num_threads=1
 save vddd out noise noise_gate trim5 trim4 trim3 trim2 trim1 trim0 cal topsw clkc vx inp inn vcm
 + xdut.dip xdut.din xdut.latchp xdut.latchn
-tran 10n $&stop_time 0 $&step_ceiling
+tran 10n $&stop_time 0 $&step_ceiling uic
 
 * a transient that stopped early leaves old values behind: print nothing then
+if length(time) lt 2
+  echo "offset: no transient"
+  quit 1
+end
 let reached = time[length(time) - 1]
 if reached lt stop_time - 1e-9
   echo "offset: the transient stopped at $&reached s"
