@@ -41,7 +41,9 @@ def run(bench, setting, temp, seed, out):
             with open(os.path.join(ROOT, 'build', 'cells', cell + '.spice')) as source:
                 handle.write(source.read() + '\n')
         handle.write('.include %s\n' % os.path.expandvars(STDCELLS))
-    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_SEED=str(seed),
+    # the kit's own spiceinit loads its compiled device models
+    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_SEED=str(seed), PDK='ihp-sg13g2',
+                       SPICE_USERINIT_DIR=os.path.expandvars('$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice'),
                        SIGNOFF_HEADER=os.path.join(folder, 'header.spice'),
                        SIGNOFF_NETLIST=os.path.join(folder, 'cells.spice'))
     result = subprocess.run([sys.executable, os.path.join(ROOT, 'benches', bench + '.py')] + SETTINGS[setting],

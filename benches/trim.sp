@@ -1,5 +1,6 @@
 Comparator trim bank: trip point against trim code and cal, by bisection
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* benches/trim.py runs this deck and sets all_searches (0 in a mismatch run) and step_ceiling
 * gear with a tight truncation limit and current tolerance: trapezoidal steps
 * ring on the latches, and looser settings now and then stop with a time
 * step too small where the output latch flips
