@@ -4,8 +4,9 @@ import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from frames import MeasureError as WaveError, level_at, logic_at, read_columns
-from offset_measure import MeasureError, decision_spread, shift_response, staircase_offset
+from frames import READ_DELAY, MeasureError as WaveError, level_at, logic_at, read_columns
+from offset_measure import (CODE_STEP_MV, CODE_ZERO_MV, FULL_CODE, MeasureError, check_level, decision_spread,
+                            search_offset, shift_response)
 from spicerun import ROOT, SimulationError, compose, need, simulate
 
 NOISE_DECK = os.path.join(ROOT, 'benches', 'noise.sp')
@@ -24,23 +25,34 @@ NOISE_READ = 0.75e-6
 DECISION_READ = 0.95e-6
 EDGE = 1e-9
 
-STAIRCASE = [1.45 - 0.1 * k for k in range(30)]
+LEVEL_READ = NOISE_READ
 SHIFT_MV = 0.5
 SPREAD_FRAMES = 8
 SPREAD_SWING = 0.75
 
 WAVES = ['vddd', 'out', 'noise', 'noise_gate', 'trim5', 'trim4', 'trim3', 'trim2', 'trim1', 'trim0',
-         'cal', 'topsw', 'clkc', 'vx', 'inp', 'inn', 'vcm', 'dip', 'din', 'latchp', 'latchn']
+         'cal', 'topsw', 'clkc', 'vx', 'inp', 'inn', 'vcm', 'dip', 'din', 'latchp', 'latchn',
+         'cm_ref', 'inn_src', 'code', 'held', 'dout', 'dvalid']
 TRIM = ['trim5', 'trim4', 'trim3', 'trim2', 'trim1', 'trim0']
 
 
-def frame_plan(levels, noise=False, top_shift_mv=0.0):
-    """Frames of ten decisions each; levels are inp - inn in mV, one a decision."""
-    if len(levels) % len(DECISION_CYCLES):
-        raise MeasureError('%d levels do not fill whole frames' % len(levels))
+def search_frame(top_shift_mv=0.0):
+    """A conversion whose code sets inn, so that it settles on the trip."""
+    return {'kind': 'search', 'levels': None, 'noise': False, 'top_shift_mv': top_shift_mv}
+
+
+def fixed_frames(levels, noise=True):
+    """Frames of ten decisions at levels in mV about the trip held from the first frame."""
     count = len(DECISION_CYCLES)
-    return [{'levels': levels[k:k + count], 'noise': noise, 'top_shift_mv': top_shift_mv}
+    if not levels or len(levels) % count:
+        raise MeasureError('%d levels do not fill whole frames' % len(levels))
+    return [{'kind': 'fixed', 'levels': levels[k:k + count], 'noise': noise, 'top_shift_mv': 0.0}
             for k in range(0, len(levels), count)]
+
+
+def check_plan(frames):
+    if not frames or frames[0]['kind'] != 'search':
+        raise MeasureError('the first frame must be a search, whose code the fixed frames hold')
 
 
 def decision_times(frames):
@@ -51,49 +63,90 @@ def decision_times(frames):
     return times
 
 
+def valid_time(index):
+    return FRAME_START + index * FRAME + (DECISION_CYCLES[-1] + 1) * CLOCK + READ_DELAY
+
+
 def stop_time(frames):
     return FRAME_START + len(frames) * FRAME - 0.5 * CLOCK
 
 
-def pwl(name, node, initial, changes):
-    """A voltage source about vcm that steps at the given times, with 1 ns edges."""
+def pwl(name, node, initial, changes, about_vcm=False):
+    """A voltage source that steps at the given times, with 1 ns edges."""
+    if all(value == initial for _, value in changes):
+        return '%s %s 0 dc %s' % (name, node, '{vcm%+.6e}' % initial if about_vcm else '%.6e' % initial)
     points = [(0.0, initial)]
     for when, value in changes:
+        if value == points[-1][1]:
+            continue
         points.append((when, points[-1][1]))
         points.append((when + EDGE, value))
-    body = ' '.join('%.10g {vcm%+.6e}' % (when, value) for when, value in points)
+    if about_vcm:
+        body = ' '.join('%.10g {vcm%+.6e}' % (when, value) for when, value in points)
+    else:
+        body = ' '.join('%.10g %.6e' % (when, value) for when, value in points)
     return '%s %s 0 pwl(%s)' % (name, node, body)
 
 
 def stimulus(frames):
-    inn, top, gate = [], [], []
+    check_plan(frames)
+    top, search, fixed, noise, dither = [], [], [], [(SEARCH_END, 0.0)], []
     for index, frame in enumerate(frames):
-        start = FRAME_START + index * FRAME
-        top.append((start + LEVEL_DELAY, frame['top_shift_mv'] * 1e-3))
-        gate.append((start + LEVEL_DELAY, 1.0 if frame['noise'] else 0.0))
-        for cycle, level in zip(DECISION_CYCLES, frame['levels']):
-            inn.append((start + cycle * CLOCK + LEVEL_DELAY, -level * 1e-3))
-    gate_lines = ['vnoise_gate noise_gate 0 pwl(0 1 %.10g 1 %.10g 0 %s)'
-                  % (SEARCH_END, SEARCH_END + EDGE,
-                     ' '.join('%.10g %g %.10g %g' % (when, previous, when + EDGE, value)
-                              for (when, value), previous in zip(gate, [0.0] + [v for _, v in gate[:-1]])))]
-    return [pwl('vcm', 'vcm_src', 0.0, top), pwl('vinn', 'inn_src', 0.0, inn)] + gate_lines
+        start = FRAME_START + index * FRAME + LEVEL_DELAY
+        top.append((start, frame['top_shift_mv'] * 1e-3))
+        search.append((start, 1.0 if frame['kind'] == 'search' else 0.0))
+        fixed.append((start, 1.0 if frame['kind'] == 'fixed' else 0.0))
+        noise.append((start, 1.0 if frame['noise'] else 0.0))
+        if frame['kind'] == 'fixed':
+            for cycle, level in zip(DECISION_CYCLES, frame['levels']):
+                dither.append((start + cycle * CLOCK, level * 1e-3))
+    hold = [(valid_time(0), 1.0), (valid_time(0) + 0.5 * CLOCK, 0.0)] if any(f['kind'] == 'fixed' for f in frames) else []
+    return [pwl('vcm', 'vcm_src', 0.0, top, about_vcm=True), pwl('vsearch', 'search_gate', 0.0, search),
+            pwl('vfixed', 'fixed_gate', 0.0, fixed), pwl('vdither', 'dither', 0.0, dither),
+            pwl('vnoise_gate', 'noise_gate', 1.0, noise), pwl('vhold', 'hold', 0.0, hold)]
 
 
-def read_decisions(folder, frames):
-    path = os.path.join(folder, 'offset_waves')
-    time, columns = read_columns(path, WAVES)
+def read_code(time, values, when):
+    value = level_at(time, values, when)
+    code = int(round(value))
+    if abs(value - code) > 0.05 or not 0 <= code <= FULL_CODE:
+        raise MeasureError('the code reads %.3f at %.3f us' % (value, when * 1e6))
+    return code
+
+
+def read_frames(folder, frames):
+    """Decisions of every frame (level in mV, bit, noise draw in mV), the search codes and the trim code."""
+    time, columns = read_columns(os.path.join(folder, 'offset_waves'), WAVES)
     supply = columns['vddd']
     if logic_at(time, columns['cal'], supply, FRAME_START):
         raise MeasureError('the trim search had not ended when the first frame began')
-    bits, draws = [], []
-    for when in decision_times(frames):
-        bits.append(1 if logic_at(time, columns['out'], supply, when + DECISION_READ) else 0)
-        draws.append(1e3 * level_at(time, columns['noise'], when + NOISE_READ))
-    code = 0
+    level = columns['cm_ref'] - columns['inn_src']
+    draw = columns['noise'] * columns['noise_gate']
+
+    results = []
+    for index, frame in enumerate(frames):
+        start = FRAME_START + index * FRAME
+        decisions = []
+        for cycle in DECISION_CYCLES:
+            when = start + cycle * CLOCK
+            decisions.append((1e3 * level_at(time, level, when + LEVEL_READ),
+                              1 if logic_at(time, columns['out'], supply, when + DECISION_READ) else 0,
+                              1e3 * level_at(time, draw, when + NOISE_READ)))
+        code = None
+        if frame['kind'] == 'search':
+            if not logic_at(time, columns['dvalid'], supply, valid_time(index)):
+                raise MeasureError('no dvalid at the end of frame %d' % index)
+            code = read_code(time, columns['dout'], valid_time(index))
+        else:
+            held = read_code(time, columns['held'], start + DECISION_CYCLES[0] * CLOCK)
+            if held != results[0]['code']:
+                raise MeasureError('frame %d holds code %d, the first frame gave %d' % (index, held, results[0]['code']))
+        results.append({'decisions': decisions, 'code': code})
+
+    trim = 0
     for name in TRIM:
-        code = 2 * code + int(logic_at(time, columns[name], supply, time[-1]))
-    return bits, draws, code
+        trim = 2 * trim + int(logic_at(time, columns[name], supply, time[-1]))
+    return results, trim
 
 
 def run_frames(name, frames, params, options, header, netlist, folder):
@@ -101,7 +154,7 @@ def run_frames(name, frames, params, options, header, netlist, folder):
     deck_params['stop_time'] = '%.10g' % stop_time(frames)
     text = compose(OFFSET_DECK, deck_params, header, netlist, stimulus(frames) + options)
     simulate(text, name, folder)
-    return read_decisions(folder, frames)
+    return read_frames(folder, frames)
 
 
 def child_cpu():
@@ -139,41 +192,42 @@ def main():
         print('noise_estimate_uv_rms = %.4g' % noise_uv)
         print('cpu_noise_s = %.1f' % (child_cpu() - start))
 
-        # calibration, then the staircase
+        # calibration, then one conversion that searches the trip; the nominal run adds a search with
+        # the top plate sampled low and the fixed inputs about the first search's trip, with noise on
         start = child_cpu()
-        params = {'noise_uv': '%.6g' % noise_uv, 'step_ceiling': '%.6g' % ceiling}
-        frames = frame_plan(STAIRCASE)
-        bits, _, code = run_frames('offset', frames, params, options, header, netlist, folder)
-        offset, ones, flips = staircase_offset(STAIRCASE, bits)
-        passed = abs(offset) <= 1.2 and 0 < ones < len(STAIRCASE)
+        params = {'noise_uv': '%.6g' % noise_uv, 'step_ceiling': '%.6g' % ceiling,
+                  'code_step': '%.6g' % (CODE_STEP_MV * 1e-3), 'code_zero': '%.6g' % (CODE_ZERO_MV * 1e-3)}
+        swing = SPREAD_SWING * noise_uv * 1e-3
+        spread_levels = [swing if k % 2 == 0 else -swing for k in range(SPREAD_FRAMES * len(DECISION_CYCLES))]
+        frames = [search_frame()]
+        if nominal:
+            frames += [search_frame(top_shift_mv=-SHIFT_MV)] + fixed_frames(spread_levels)
+        results, code = run_frames('offset', frames, params, options, header, netlist, folder)
+
+        levels, bits, _ = zip(*results[0]['decisions'])
+        offset, passed = search_offset(levels, bits, results[0]['code'])
         print('trim_code = %d' % code)
-        print('output_flips = %d' % flips)
+        print('search_code = %d' % results[0]['code'])
         print('calibrated_mv = %.4g' % round(offset, 6))
-        print('calibrated_ok = %d' % passed)
+        print('calibrated_ok = %d' % (passed and abs(offset) <= 1.2))
         print('cpu_offset_s = %.1f' % (child_cpu() - start))
         if not nominal:
             return 0
 
-        # the checks run once a corner: the same calibration, then two fixed inputs about the trip
-        # with noise on, then one frame of the staircase about the trip with the top plate sampled low
-        start = child_cpu()
-        swing = SPREAD_SWING * noise_uv * 1e-3
-        spread_levels = [offset + swing if k % 2 == 0 else offset - swing
-                         for k in range(SPREAD_FRAMES * len(DECISION_CYCLES))]
-        shifted_levels = [offset + SHIFT_MV + 0.45 - 0.1 * k for k in range(len(DECISION_CYCLES))]
-        frames = frame_plan(spread_levels, noise=True) + frame_plan(shifted_levels, top_shift_mv=-SHIFT_MV)
-        bits, draws, check_code = run_frames('checks', frames, params, options, header, netlist, folder)
+        levels, bits, _ = zip(*results[1]['decisions'])
+        shifted, _ = search_offset(levels, bits, results[1]['code'])
+        print('shifted_mv = %.4g' % round(shifted, 6))
+        print('shift_response_mv = %.4g' % round(shift_response(offset, shifted), 6))
 
-        count = len(spread_levels)
-        gain, wrong = decision_spread(offset + swing, offset - swing, draws[0:count:2], bits[0:count:2],
-                                      draws[1:count:2], bits[1:count:2])
-        shifted, _, _ = staircase_offset(shifted_levels, bits[count:])
+        decisions = [decision for result in results[2:] for decision in result['decisions']]
+        high, low = [], []
+        for index, ((level, bit, draw), planned) in enumerate(zip(decisions, spread_levels)):
+            check_level(level, offset + planned, 'fixed decision %d' % index)
+            (high if planned > 0 else low).append((draw, bit))
+        gain, wrong = decision_spread(offset + swing, offset - swing, *zip(*high), *zip(*low))
         print('decision_spread_uv = %.4g' % (gain * noise_uv))
         print('decision_spread_ratio = %.4g' % gain)
         print('decision_spread_disagreeing = %d' % wrong)
-        print('shifted_mv = %.4g' % round(shifted, 6))
-        print('shift_response_mv = %.4g' % round(shift_response(offset, shifted, code, check_code), 6))
-        print('cpu_checks_s = %.1f' % (child_cpu() - start))
     except (SimulationError, MeasureError, WaveError) as error:
         print('offset: %s' % error)
         return 1

@@ -1,24 +1,46 @@
 import math
 
 
+BITS = 10
+FULL_CODE = 2 ** BITS - 1
+CODE_STEP_MV = 0.01
+CODE_ZERO_MV = 5.12
+LEVEL_TOLERANCE_MV = 1e-3
+
+
 class MeasureError(Exception):
     pass
 
 
-def staircase_offset(levels_mv, bits):
-    """Trip of a falling staircase of equal steps (inp - inn), taken between the last 1 and the first 0.
+def search_offset(levels_mv, bits, code):
+    """Trip of one conversion whose code sets inp - inn, and whether it lies inside the code range.
 
-    A staircase that never flips gets its end, half a step outside, so that it fails any limit inside it.
+    The controller keeps a bit while OUT = 0, so the code is the highest whose level lies below the
+    trip, and the trip is taken half a code above it. Every decision's level must be the level of its
+    trial code, and the decisions must give the code that the controller put out.
     """
-    if len(levels_mv) != len(bits) or len(levels_mv) < 2:
-        raise MeasureError('%d levels for %d decisions' % (len(levels_mv), len(bits)))
-    step = levels_mv[0] - levels_mv[1]
-    if step <= 0 or any(abs((levels_mv[k] - levels_mv[k + 1]) - step) > 1e-9 for k in range(len(levels_mv) - 1)):
-        raise MeasureError('the staircase does not fall in equal steps')
-    ones = sum(1 for bit in bits if bit)
-    flips = sum(1 for k in range(1, len(bits)) if bits[k] != bits[k - 1])
-    offset = levels_mv[0] + step / 2 - step * ones
-    return offset, ones, flips
+    if len(levels_mv) != len(bits) or len(bits) != BITS:
+        raise MeasureError('%d levels and %d decisions for a %d-bit search' % (len(levels_mv), len(bits), BITS))
+    if not 0 <= code <= FULL_CODE:
+        raise MeasureError('code %d is out of range' % code)
+    result = 0
+    for index, (level, bit) in enumerate(zip(levels_mv, bits)):
+        trial = result | (1 << (BITS - 1 - index))
+        check_level(level, code_level(trial), 'decision %d of the search' % index)
+        if not bit:
+            result = trial
+    if result != code:
+        raise MeasureError('the decisions give code %d, the controller put out %d' % (result, code))
+    return code_level(code + 0.5), 0 < code < FULL_CODE
+
+
+def code_level(code):
+    return CODE_STEP_MV * code - CODE_ZERO_MV
+
+
+def check_level(level_mv, expected_mv, what):
+    if math.isnan(level_mv) or abs(level_mv - expected_mv) > LEVEL_TOLERANCE_MV:
+        raise MeasureError('%s was taken at %.4f mV, not at %.4f mV' % (what, level_mv, expected_mv))
 
 
 def threshold(draws, bits):
@@ -68,10 +90,7 @@ def decision_spread(high_mv, low_mv, draws_high, bits_high, draws_low, bits_low)
     return gain, wrong_high + wrong_low
 
 
-def shift_response(offset_mv, shifted_mv, trim_code, shifted_trim_code):
-    if trim_code != shifted_trim_code:
-        raise MeasureError('the shifted run calibrated to code %d, the reference run to %d'
-                           % (shifted_trim_code, trim_code))
+def shift_response(offset_mv, shifted_mv):
     if math.isnan(offset_mv) or math.isnan(shifted_mv):
         raise MeasureError('an offset is missing')
     return shifted_mv - offset_mv

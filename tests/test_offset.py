@@ -7,9 +7,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'benches'))
 from frames import MeasureError as WaveError
-from offset import (DECISION_READ, NOISE_READ, STAIRCASE, WAVES, decision_times, frame_plan, read_decisions,
-                    stimulus, stop_time)
-from offset_measure import MeasureError, decision_spread, shift_response, staircase_offset, threshold
+from offset import (DECISION_CYCLES, DECISION_READ, FRAME, FRAME_START, LEVEL_READ, NOISE_READ, WAVES,
+                    decision_times, fixed_frames, read_frames, search_frame, stimulus, stop_time, valid_time)
+from offset_measure import MeasureError, decision_spread, search_offset, shift_response, threshold
 
 
 def decide(levels, trip, gain=1.0, draws=None):
@@ -21,27 +21,69 @@ def spaced_draws(count, sigma=0.1, seed=7):
     return list(np.random.default_rng(seed).normal(0.0, sigma, count))
 
 
-class Staircase(unittest.TestCase):
+def convert(trip_mv):
+    """Levels, decisions and code of the controller's search on a comparator that trips at trip_mv."""
+    code, levels, bits = 0, [], []
+    for index in range(10):
+        trial = code | (512 >> index)
+        level = 0.01 * trial - 5.12
+        bit = 1 if level > trip_mv else 0
+        levels.append(level)
+        bits.append(bit)
+        if not bit:
+            code = trial
+    return levels, bits, code
+
+
+class Search(unittest.TestCase):
     def test_positive_trip(self):
-        offset, ones, flips = staircase_offset(STAIRCASE, decide(STAIRCASE, 0.32))
-        self.assertAlmostEqual(offset, 0.3)
-        self.assertEqual((ones, flips), (12, 1))
+        levels, bits, code = convert(0.317)
+        self.assertEqual(code, 543)
+        offset, inside = search_offset(levels, bits, code)
+        self.assertAlmostEqual(offset, 0.315)
+        self.assertTrue(inside)
 
     def test_negative_trip(self):
-        offset, _, _ = staircase_offset(STAIRCASE, decide(STAIRCASE, -0.87))
-        self.assertAlmostEqual(offset, -0.9)
+        levels, bits, code = convert(-0.873)
+        offset, _ = search_offset(levels, bits, code)
+        self.assertAlmostEqual(offset, -0.875)
 
-    def test_no_flip_gets_the_end(self):
-        self.assertAlmostEqual(staircase_offset(STAIRCASE, [1] * 30)[0], -1.5)
-        self.assertAlmostEqual(staircase_offset(STAIRCASE, [0] * 30)[0], 1.5)
+    def test_half_code_above_the_last_kept(self):
+        self.assertAlmostEqual(search_offset(*convert(-0.2699))[0], -0.265)
+        self.assertAlmostEqual(search_offset(*convert(-0.2601))[0], -0.265)
+
+    def test_shifted_top_plate(self):
+        offset, _ = search_offset(*convert(-0.2))
+        shifted, _ = search_offset(*convert(0.3))
+        self.assertAlmostEqual(shift_response(offset, shifted), 0.5)
+        self.assertAlmostEqual(shift_response(shifted, offset), -0.5)
+
+    def test_ends_of_the_range_fail(self):
+        levels, bits, code = convert(-6.0)
+        self.assertEqual(code, 0)
+        self.assertFalse(search_offset(levels, bits, code)[1])
+        levels, bits, code = convert(5.2)
+        self.assertEqual(code, 1023)
+        self.assertFalse(search_offset(levels, bits, code)[1])
+
+    def test_inverted_levels_fail(self):
+        levels, bits, code = convert(0.317)
+        with self.assertRaises(MeasureError):
+            search_offset([-level for level in levels], bits, code)
+
+    def test_other_code_fails(self):
+        levels, bits, code = convert(0.317)
+        with self.assertRaises(MeasureError):
+            search_offset(levels, bits, code + 1)
+        with self.assertRaises(MeasureError):
+            search_offset(levels, bits, 1024)
 
     def test_garbled(self):
+        levels, bits, code = convert(0.317)
         with self.assertRaises(MeasureError):
-            staircase_offset(STAIRCASE, [1] * 29)
+            search_offset(levels[:9], bits[:9], code)
         with self.assertRaises(MeasureError):
-            staircase_offset([1.0, 0.9, 0.7], [1, 0, 0])
-        with self.assertRaises(MeasureError):
-            staircase_offset(list(reversed(STAIRCASE)), [0] * 30)
+            search_offset(levels[:9] + [float('nan')], bits, code)
 
 
 class Spread(unittest.TestCase):
@@ -84,31 +126,34 @@ class Spread(unittest.TestCase):
 
 
 class Shift(unittest.TestCase):
-    def test_known_shift(self):
-        self.assertAlmostEqual(shift_response(0.1, 0.6, 31, 31), 0.5)
-        self.assertAlmostEqual(shift_response(0.6, 0.1, 31, 31), -0.5)
-
-    def test_other_calibration_fails(self):
-        with self.assertRaises(MeasureError):
-            shift_response(0.1, 0.6, 31, 30)
-
     def test_missing_offset_fails(self):
         with self.assertRaises(MeasureError):
-            shift_response(float('nan'), 0.6, 31, 31)
+            shift_response(float('nan'), 0.6)
+        with self.assertRaises(MeasureError):
+            shift_response(0.1, float('nan'))
 
 
-def write_waves(path, frames, bits, draws, code, vdd=1.0, cal_end=41.5e-6):
-    """Waveforms as wrdata writes them, with OUT and the noise set for each decision."""
+def write_waves(path, frames, decisions, codes, trim, vdd=1.0, cal_end=41.5e-6, held=None):
+    """Waveforms as wrdata writes them: for each frame its decisions (level in mV, bit, draw in mV)
+    and its code on dout from the end of the frame."""
     time = np.arange(0.0, stop_time(frames) + 1e-9, 50e-9)
     columns = {name: np.zeros_like(time) for name in WAVES}
     columns['vddd'][:] = vdd
+    columns['cm_ref'][:] = 0.65
+    columns['inn_src'][:] = 0.65
     columns['cal'][time < cal_end] = vdd
-    for when, bit, draw in zip(decision_times(frames), bits, draws):
-        window = (time >= when + 0.5e-6) & (time < when + 1.5e-6)
-        columns['out'][window] = vdd * bit
+    columns['noise_gate'][:] = 1.0
+    columns['held'][:] = codes[0] if held is None else held
+    for when, (level, bit, draw) in zip(decision_times(frames), decisions):
+        columns['inn_src'][(time >= when) & (time < when + 1e-6)] = 0.65 - level * 1e-3
+        columns['out'][(time >= when + 0.5e-6) & (time < when + 1.5e-6)] = vdd * bit
         columns['noise'][(time >= when + 0.25e-6) & (time < when + 1.25e-6)] = draw * 1e-3
+    for index, code in enumerate(codes):
+        valid = valid_time(index) - 0.2e-6
+        columns['dout'][time >= valid] = code
+        columns['dvalid'][(time >= valid) & (time < valid + 1e-6)] = vdd
     for index, name in enumerate(['trim5', 'trim4', 'trim3', 'trim2', 'trim1', 'trim0']):
-        columns[name][:] = vdd * (code >> (5 - index) & 1)
+        columns[name][:] = vdd * (trim >> (5 - index) & 1)
     data = np.column_stack([column for name in WAVES for column in (time, columns[name])])
     np.savetxt(path, data)
 
@@ -116,47 +161,84 @@ def write_waves(path, frames, bits, draws, code, vdd=1.0, cal_end=41.5e-6):
 class Waves(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
-        self.frames = frame_plan(STAIRCASE)
+        self.path = os.path.join(self.folder, 'offset_waves')
 
-    def test_decisions_read_back(self):
-        bits = decide(STAIRCASE, -0.43)
-        draws = [0.01 * k for k in range(30)]
-        write_waves(os.path.join(self.folder, 'offset_waves'), self.frames, bits, draws, 0b011110)
-        read_bits, read_draws, code = read_decisions(self.folder, self.frames)
-        self.assertEqual(read_bits, bits)
-        self.assertEqual(code, 30)
-        self.assertAlmostEqual(read_draws[7], 0.07)
-        self.assertAlmostEqual(staircase_offset(STAIRCASE, read_bits)[0], -0.4)
+    def test_search_read_back(self):
+        levels, bits, code = convert(-0.43)
+        frames = [search_frame()]
+        write_waves(self.path, frames, list(zip(levels, bits, [0.0] * 10)), [code], 0b011110)
+        results, trim = read_frames(self.folder, frames)
+        self.assertEqual(trim, 30)
+        self.assertEqual(results[0]['code'], code)
+        read_levels, read_bits, _ = zip(*results[0]['decisions'])
+        self.assertEqual(list(read_bits), bits)
+        self.assertAlmostEqual(search_offset(read_levels, read_bits, results[0]['code'])[0], -0.435)
+
+    def test_fixed_frames_read_back(self):
+        levels, bits, code = convert(0.2)
+        frames = [search_frame()] + fixed_frames([0.06, -0.06] * 5)
+        draws = spaced_draws(10)
+        fixed = [(0.205 + planned, bit, draw) for planned, bit, draw in
+                 zip([0.06, -0.06] * 5, [1, 0] * 5, draws)]
+        write_waves(self.path, frames, list(zip(levels, bits, [0.0] * 10)) + fixed, [code, 3], 1)
+        results, _ = read_frames(self.folder, frames)
+        self.assertIsNone(results[1]['code'])
+        self.assertAlmostEqual(results[1]['decisions'][3][0], 0.145)
+        self.assertAlmostEqual(results[1]['decisions'][4][2], draws[4])
+
+    def test_other_held_code_fails(self):
+        levels, bits, code = convert(0.2)
+        frames = [search_frame()] + fixed_frames([0.06, -0.06] * 5)
+        write_waves(self.path, frames, list(zip(levels, bits, [0.0] * 10)) * 2, [code, 3], 1, held=code + 1)
+        with self.assertRaises(MeasureError):
+            read_frames(self.folder, frames)
 
     def test_search_still_running_fails(self):
-        write_waves(os.path.join(self.folder, 'offset_waves'), self.frames, [0] * 30, [0] * 30, 1, cal_end=50e-6)
+        frames = [search_frame()]
+        write_waves(self.path, frames, list(zip(*convert(0.1)[:2], [0.0] * 10)), [0], 1, cal_end=50e-6)
         with self.assertRaises(MeasureError):
-            read_decisions(self.folder, self.frames)
+            read_frames(self.folder, frames)
 
     def test_missing_and_short_files_fail(self):
+        frames = [search_frame()]
         with self.assertRaises(WaveError):
-            read_decisions(self.folder, self.frames)
-        with open(os.path.join(self.folder, 'offset_waves'), 'w') as handle:
+            read_frames(self.folder, frames)
+        with open(self.path, 'w') as handle:
             handle.write('0 1 0 0\n1e-6 1 1e-6 0\n')
         with self.assertRaises(WaveError):
-            read_decisions(self.folder, self.frames)
+            read_frames(self.folder, frames)
 
-    def test_decision_times(self):
-        times = decision_times(self.frames)
+    def test_timing(self):
+        frames = [search_frame(), search_frame(-0.5)] + fixed_frames([0.1] * 10)
+        times = decision_times(frames)
         self.assertEqual(len(times), 30)
         self.assertAlmostEqual(times[0], 47.5e-6)
         self.assertAlmostEqual(times[10], 63.5e-6)
-        self.assertAlmostEqual(times[-1], 88.5e-6)
-        self.assertLess(times[-1] + DECISION_READ, stop_time(self.frames))
+        self.assertAlmostEqual(valid_time(0), 57.7e-6)
+        self.assertLess(valid_time(0), stop_time(frames[:1]))
+        self.assertLess(times[-1] + DECISION_READ, stop_time(frames))
         self.assertTrue(0.5e-6 < NOISE_READ < DECISION_READ < 1e-6)
+        self.assertTrue(0.5e-6 < LEVEL_READ < 1e-6)
 
-    def test_stimulus_levels(self):
-        lines = stimulus(frame_plan(STAIRCASE[:10]) + frame_plan([0.2] * 10, noise=True, top_shift_mv=-0.5))
-        inn = next(line for line in lines if line.startswith('vinn'))
-        self.assertIn('{vcm-1.450000e-03}', inn)
-        self.assertIn('{vcm-2.000000e-04}', inn)
-        top = next(line for line in lines if line.startswith('vcm'))
-        self.assertIn('{vcm-5.000000e-04}', top)
+    def test_fixed_frames_need_a_search_first(self):
+        with self.assertRaises(MeasureError):
+            stimulus(fixed_frames([0.1] * 10))
+        with self.assertRaises(MeasureError):
+            fixed_frames([0.1] * 9)
+
+    def test_stimulus(self):
+        lines = stimulus([search_frame(), search_frame(-0.5)] + fixed_frames([0.06, -0.06] * 5))
+        source = {line.split()[0]: line for line in lines}
+        self.assertIn('{vcm-5.000000e-04}', source['vcm'])
+        self.assertIn('7.4601e-05 1.000000e+00', source['vfixed'])
+        self.assertIn('7.9601e-05 6.000000e-05', source['vdither'])
+        self.assertIn('8.0601e-05 -6.000000e-05', source['vdither'])
+        self.assertIn('5.7701e-05 1.000000e+00', source['vhold'])
+        self.assertIn('4.1601e-05 0.000000e+00', source['vnoise_gate'])
+        self.assertIn('7.4601e-05 1.000000e+00', source['vnoise_gate'])
+        alone = {line.split()[0]: line for line in stimulus([search_frame()])}
+        self.assertIn(' dc ', alone['vhold'])
+        self.assertIn(' dc ', alone['vfixed'])
 
 
 if __name__ == '__main__':
