@@ -1,8 +1,8 @@
 Hublume comparator offset after power-up calibration, searched by the controller's own conversion
 
-* benches/offset.py runs this deck: it sets noise_uv from a .noise run, step_ceiling and stop_time,
-* and writes the sources vcm_src, search_gate, fixed_gate, dither, noise_gate and hold for the
-* frames that it measures
+* benches/offset.py runs this deck: it sets step_ceiling, stop_time and the code's scale, and
+* writes the sources vcm_src, noise, search_gate, fixed_gate, dither and hold for the frames that
+* it measures
 
 * reltol 1e-5: at 1e-4 single samples stopped with a time step too small at the onset of the
 * latch's regeneration. gmin back at the simulator's default, because this deck holds one mim
@@ -30,9 +30,9 @@ xcvcm vcm 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xtop vx vcm topsw vdda 0 top_switch
 xcdac vx 0 cap_cmim w=65.6e-6 l=65.6e-6 m=1
 
-* comparator noise: one gaussian draw a clock, changed in precharge and held through the evaluation
-vnoise noise 0 dc 0 trrandom(2 1u 0.75u {noise_uv*1e-6} 0)
-bnoise inp vx v = v(noise) * v(noise_gate)
+* comparator noise: one draw a decision, changed in precharge and held through the evaluation,
+* and zero where no decision needs it
+bnoise inp vx v = v(noise)
 
 * inn through its own 100 ohm and 1 pf. in a search frame the controller's d code sets it, 10 uv a
 * code and 5.12 mv at code 0, so the conversion settles on the trip. in a fixed frame the code
@@ -52,13 +52,14 @@ xcinn inn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 xdut inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 cal out vdda 0 comparator
 
-* controller with the kit's cells as its i/o
-xiclk clk_i clk vddd 0 sg13g2_buf_1
+* controller with the kit's cells as its i/o, except the clock: the controller takes it from the
+* 100 ohm source, because the kit's input buffer clocked only the controller's model and took
+* nearly half the run's time points
 xiout out_i out vddd 0 sg13g2_buf_1
 .model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model logic_out dac_bridge out_low=0 out_high={vddd}
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hublume_cosim.vvp"]
-ain [out_i rst_n clk_i hold] [out_d rst_d clk_d hold_d] logic_in
+ain [out_i rst_n clk hold] [out_d rst_d clk_d hold_d] logic_in
 actrl [out_d rst_d clk_d] [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + sample_out_d dvalid_d cal_done_d cal_d clkc_d en_d topsw_d sample_d] controller
@@ -94,7 +95,7 @@ aout_held [held9_d held8_d held7_d held6_d held5_d held4_d held3_d held2_d held1
 
 .control
 set num_threads=1
-save vddd out noise noise_gate trim5 trim4 trim3 trim2 trim1 trim0 cal topsw clkc vx inp inn vcm
+save vddd out noise trim5 trim4 trim3 trim2 trim1 trim0 cal topsw clkc vx inp inn vcm
 + xdut.dip xdut.din xdut.latchp xdut.latchn cm_ref inn_src code held dout dvalid
 tran 10n $&stop_time 0 $&step_ceiling uic
 
@@ -108,7 +109,7 @@ if reached lt stop_time - 1e-9
   echo "offset: the transient stopped at $&reached s"
   quit 1
 end
-wrdata offset_waves v(vddd) v(out) v(noise) v(noise_gate) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata offset_waves v(vddd) v(out) v(noise) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(cal) v(topsw) v(clkc) v(vx) v(inp) v(inn) v(vcm) v(xdut.dip) v(xdut.din) v(xdut.latchp) v(xdut.latchn)
 + v(cm_ref) v(inn_src) v(code) v(held) v(dout) v(dvalid)
 rusage time

@@ -1,4 +1,5 @@
 import math
+from statistics import NormalDist
 
 
 BITS = 10
@@ -41,6 +42,21 @@ def code_level(code):
 def check_level(level_mv, expected_mv, what):
     if math.isnan(level_mv) or abs(level_mv - expected_mv) > LEVEL_TOLERANCE_MV:
         raise MeasureError('%s was taken at %.4f mV, not at %.4f mV' % (what, level_mv, expected_mv))
+
+
+def stratified_draws(count, sigma, rng):
+    """Gaussian draws, one from each of count bands of equal probability, in random order.
+
+    The thresholds of the spread check then fall between draws that lie a known distance apart,
+    where independent draws leave gaps up to three times wider.
+    """
+    if count < 2 or not sigma > 0:
+        raise MeasureError('%d draws of %g sigma' % (count, sigma))
+    normal = NormalDist(0.0, sigma)
+    bands = [(index + min(max(rng.uniform(), 1e-9), 1 - 1e-9)) / count for index in range(count)]
+    draws = [normal.inv_cdf(band) for band in bands]
+    rng.shuffle(draws)
+    return draws
 
 
 def threshold(draws, bits):

@@ -7,9 +7,10 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'benches'))
 from frames import MeasureError as WaveError
-from offset import (DECISION_CYCLES, DECISION_READ, FRAME, FRAME_START, LEVEL_READ, NOISE_READ, WAVES,
-                    decision_times, fixed_frames, read_frames, search_frame, stimulus, stop_time, valid_time)
-from offset_measure import MeasureError, decision_spread, search_offset, shift_response, threshold
+from offset import (DECISION_READ, LEVEL_READ, NOISE_READ, WAVES, decision_times, fixed_frames, read_frames,
+                    search_frame, stimulus, stop_time, valid_time)
+from offset_measure import (MeasureError, decision_spread, search_offset, shift_response, stratified_draws,
+                            threshold)
 
 
 def decide(levels, trip, gain=1.0, draws=None):
@@ -142,7 +143,6 @@ def write_waves(path, frames, decisions, codes, trim, vdd=1.0, cal_end=41.5e-6, 
     columns['cm_ref'][:] = 0.65
     columns['inn_src'][:] = 0.65
     columns['cal'][time < cal_end] = vdd
-    columns['noise_gate'][:] = 1.0
     columns['held'][:] = codes[0] if held is None else held
     for when, (level, bit, draw) in zip(decision_times(frames), decisions):
         columns['inn_src'][(time >= when) & (time < when + 1e-6)] = 0.65 - level * 1e-3
@@ -176,8 +176,8 @@ class Waves(unittest.TestCase):
 
     def test_fixed_frames_read_back(self):
         levels, bits, code = convert(0.2)
-        frames = [search_frame()] + fixed_frames([0.06, -0.06] * 5)
         draws = spaced_draws(10)
+        frames = [search_frame()] + fixed_frames([0.06, -0.06] * 5, draws)
         fixed = [(0.205 + planned, bit, draw) for planned, bit, draw in
                  zip([0.06, -0.06] * 5, [1, 0] * 5, draws)]
         write_waves(self.path, frames, list(zip(levels, bits, [0.0] * 10)) + fixed, [code, 3], 1)
@@ -188,7 +188,7 @@ class Waves(unittest.TestCase):
 
     def test_other_held_code_fails(self):
         levels, bits, code = convert(0.2)
-        frames = [search_frame()] + fixed_frames([0.06, -0.06] * 5)
+        frames = [search_frame()] + fixed_frames([0.06, -0.06] * 5, [0.0] * 10)
         write_waves(self.path, frames, list(zip(levels, bits, [0.0] * 10)) * 2, [code, 3], 1, held=code + 1)
         with self.assertRaises(MeasureError):
             read_frames(self.folder, frames)
@@ -209,7 +209,7 @@ class Waves(unittest.TestCase):
             read_frames(self.folder, frames)
 
     def test_timing(self):
-        frames = [search_frame(), search_frame(-0.5)] + fixed_frames([0.1] * 10)
+        frames = [search_frame(), search_frame(-0.5)] + fixed_frames([0.1] * 10, [0.0] * 10)
         times = decision_times(frames)
         self.assertEqual(len(times), 30)
         self.assertAlmostEqual(times[0], 47.5e-6)
@@ -222,23 +222,56 @@ class Waves(unittest.TestCase):
 
     def test_fixed_frames_need_a_search_first(self):
         with self.assertRaises(MeasureError):
-            stimulus(fixed_frames([0.1] * 10))
+            stimulus(fixed_frames([0.1] * 10, [0.0] * 10), [0.0] * 6)
         with self.assertRaises(MeasureError):
-            fixed_frames([0.1] * 9)
+            fixed_frames([0.1] * 9, [0.0] * 9)
+        with self.assertRaises(MeasureError):
+            fixed_frames([0.1] * 10, [0.0] * 9)
+        with self.assertRaises(MeasureError):
+            stimulus([search_frame()], [0.0] * 5)
 
     def test_stimulus(self):
-        lines = stimulus([search_frame(), search_frame(-0.5)] + fixed_frames([0.06, -0.06] * 5))
+        draws = [0.01 * (k + 1) for k in range(10)]
+        lines = stimulus([search_frame(), search_frame(-0.5)] + fixed_frames([0.06, -0.06] * 5, draws),
+                         [0.1, -0.1, 0.2, 0.0, 0.05, 0.07])
         source = {line.split()[0]: line for line in lines}
         self.assertIn('{vcm-5.000000e-04}', source['vcm'])
         self.assertIn('7.4601e-05 1.000000e+00', source['vfixed'])
         self.assertIn('7.9601e-05 6.000000e-05', source['vdither'])
         self.assertIn('8.0601e-05 -6.000000e-05', source['vdither'])
         self.assertIn('5.7701e-05 1.000000e+00', source['vhold'])
-        self.assertIn('4.1601e-05 0.000000e+00', source['vnoise_gate'])
-        self.assertIn('7.4601e-05 1.000000e+00', source['vnoise_gate'])
-        alone = {line.split()[0]: line for line in stimulus([search_frame()])}
+
+        # trim draws in the precharge before each decision, fixed draws likewise, zero after each run
+        noise = source['vnoise']
+        self.assertIn('3.5751e-05 1.000000e-04', noise)
+        self.assertIn('3.6751e-05 -1.000000e-04', noise)
+        self.assertIn('4.1751e-05 0.000000e+00', noise)
+        self.assertIn('7.9751e-05 1.000000e-05', noise)
+        self.assertIn('8.8751e-05 1.000000e-04', noise)
+        self.assertIn('8.9751e-05 0.000000e+00', noise)
+
+        alone = {line.split()[0]: line for line in stimulus([search_frame()], [0.0] * 6)}
         self.assertIn(' dc ', alone['vhold'])
         self.assertIn(' dc ', alone['vfixed'])
+        self.assertIn(' dc ', alone['vnoise'])
+
+
+class Draws(unittest.TestCase):
+    def test_one_draw_a_band(self):
+        draws = stratified_draws(20, 2.0, np.random.default_rng(4))
+        self.assertEqual(len(draws), 20)
+        ordered = sorted(draws)
+        self.assertTrue(-2.0 * 1.96 - 0.5 < ordered[0] < -2.0 * 1.64)
+        self.assertTrue(2.0 * 1.64 < ordered[-1] < 2.0 * 1.96 + 0.5)
+        self.assertTrue(-2.0 * 0.13 < ordered[9] < 0 < ordered[10] < 2.0 * 0.13)
+        self.assertAlmostEqual(float(np.std(draws)), 2.0, delta=0.25)
+        self.assertNotEqual(draws, ordered)
+
+    def test_bad_request_fails(self):
+        with self.assertRaises(MeasureError):
+            stratified_draws(1, 1.0, np.random.default_rng(4))
+        with self.assertRaises(MeasureError):
+            stratified_draws(20, 0.0, np.random.default_rng(4))
 
 
 if __name__ == '__main__':
