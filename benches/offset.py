@@ -7,8 +7,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from frames import READ_DELAY, MeasureError as WaveError, level_at, logic_at, read_columns
-from offset_measure import (CODE_STEP_MV, CODE_ZERO_MV, FULL_CODE, MeasureError, check_level, decision_spread,
-                            search_offset, shift_response, stratified_draws)
+from offset_measure import (CODE_STEP_MV, CODE_ZERO_MV, FULL_CODE, MeasureError, check_level, noise_gain,
+                            search_trip, shift_response)
 from spicerun import ROOT, SimulationError, compose, need, simulate
 
 NOISE_DECK = os.path.join(ROOT, 'benches', 'noise.sp')
@@ -31,8 +31,9 @@ EDGE = 1e-9
 
 NOMINAL_SEED = 1
 SHIFT_MV = 0.5
-SPREAD_FRAMES = 4
 SPREAD_SWING = 1.0
+OFFSET_LIMIT_MV = 1.2
+NOISE_RANGE = 8.0
 
 WAVES = ['vddd', 'out', 'noise', 'trim5', 'trim4', 'trim3', 'trim2', 'trim1', 'trim0',
          'cal', 'topsw', 'clkc', 'vx', 'inp', 'inn', 'vcm', 'dip', 'din', 'latchp', 'latchn',
@@ -42,21 +43,18 @@ TRIM = ['trim5', 'trim4', 'trim3', 'trim2', 'trim1', 'trim0']
 
 def search_frame(top_shift_mv=0.0):
     """A conversion whose code sets inn, so that it settles on the trip."""
-    return {'kind': 'search', 'levels': None, 'draws': None, 'top_shift_mv': top_shift_mv}
+    return {'kind': 'search', 'level': None, 'top_shift_mv': top_shift_mv}
 
 
-def fixed_frames(levels, draws):
-    """Frames of ten decisions at levels in mV about the trip held from the first frame, each with its noise draw."""
-    count = len(DECISION_CYCLES)
-    if not levels or len(levels) % count or len(draws) != len(levels):
-        raise MeasureError('%d levels and %d draws do not fill whole frames' % (len(levels), len(draws)))
-    return [{'kind': 'fixed', 'levels': levels[k:k + count], 'draws': draws[k:k + count], 'top_shift_mv': 0.0}
-            for k in range(0, len(levels), count)]
+def noise_frame(level_mv):
+    """A conversion at a fixed input level_mv above the first frame's trip whose code sets the noise,
+    so that it settles on the draw that flips the decision."""
+    return {'kind': 'noise', 'level': level_mv, 'top_shift_mv': 0.0}
 
 
 def check_plan(frames):
     if not frames or frames[0]['kind'] != 'search':
-        raise MeasureError('the first frame must be a search, whose code the fixed frames hold')
+        raise MeasureError('the first frame must be a search, whose code the noise frames hold')
 
 
 def frame_decisions(index):
@@ -93,35 +91,34 @@ def pwl(name, node, initial, changes, about_vcm=False):
     return '%s %s 0 pwl(%s)' % (name, node, body)
 
 
-def noise_steps(decisions, draws):
-    """Each draw from the precharge before its decision to the next precharge, zero after the last."""
-    steps = []
-    for when, draw in zip(decisions, draws):
-        steps.append((when + NOISE_CHANGE, draw * 1e-3))
-    if decisions:
-        steps.append((decisions[-1] + CLOCK + NOISE_CHANGE, 0.0))
-    return steps
-
-
 def stimulus(frames, trim_draws):
+    """Sources for the calibration's noise draws (mV, one a trim decision) and the frames."""
     check_plan(frames)
     if len(trim_draws) != len(TRIM_DECISIONS):
         raise MeasureError('%d noise draws for %d trim decisions' % (len(trim_draws), len(TRIM_DECISIONS)))
-    top, search, fixed, dither = [], [], [], []
-    noise = noise_steps(TRIM_DECISIONS, trim_draws)
+
+    # each draw from the precharge before its decision to the next precharge
+    draws = [(when + NOISE_CHANGE, draw * 1e-3) for when, draw in zip(TRIM_DECISIONS, trim_draws)]
+    draws.append((TRIM_DECISIONS[-1] + CLOCK + NOISE_CHANGE, 0.0))
+
+    # each code takes over at the first decision, where it sets the level or noise to zero, so that
+    # inn rests on vcm while the top plate is sampled, as in the converter
+    top, search, fixed, noise, dither = [], [], [], [], []
     for index, frame in enumerate(frames):
-        start = FRAME_START + index * FRAME + LEVEL_DELAY
-        top.append((start, frame['top_shift_mv'] * 1e-3))
-        search.append((start, 1.0 if frame['kind'] == 'search' else 0.0))
-        fixed.append((start, 1.0 if frame['kind'] == 'fixed' else 0.0))
-        if frame['kind'] == 'fixed':
-            for when, level in zip(frame_decisions(index), frame['levels']):
-                dither.append((when + LEVEL_DELAY, level * 1e-3))
-            noise += noise_steps(frame_decisions(index), frame['draws'])
-    hold = [(valid_time(0), 1.0), (valid_time(0) + 0.5 * CLOCK, 0.0)] if any(f['kind'] == 'fixed' for f in frames) else []
-    return [pwl('vcm', 'vcm_src', 0.0, top, about_vcm=True), pwl('vnoise', 'noise', 0.0, noise),
+        decisions = frame_decisions(index)
+        window = [decisions[0] + LEVEL_DELAY, decisions[-1] + CLOCK + LEVEL_DELAY]
+        top.append((FRAME_START + index * FRAME + LEVEL_DELAY, frame['top_shift_mv'] * 1e-3))
+        if frame['kind'] == 'search':
+            search += [(window[0], 1.0), (window[1], 0.0)]
+        else:
+            fixed += [(window[0], 1.0), (window[1], 0.0)]
+            noise += [(window[0], 1.0), (window[1], 0.0)]
+            dither.append((window[0], frame['level'] * 1e-3))
+    hold = [(valid_time(0), 1.0), (valid_time(0) + 0.5 * CLOCK, 0.0)] if len(frames) > 1 else []
+    return [pwl('vcm', 'vcm_src', 0.0, top, about_vcm=True), pwl('vdraws', 'draws', 0.0, draws),
             pwl('vsearch', 'search_gate', 0.0, search), pwl('vfixed', 'fixed_gate', 0.0, fixed),
-            pwl('vdither', 'dither', 0.0, dither), pwl('vhold', 'hold', 0.0, hold)]
+            pwl('vnoise_gate', 'noise_gate', 0.0, noise), pwl('vdither', 'dither', 0.0, dither),
+            pwl('vhold', 'hold', 0.0, hold)]
 
 
 def read_code(time, values, when):
@@ -133,7 +130,7 @@ def read_code(time, values, when):
 
 
 def read_frames(folder, frames):
-    """Decisions of every frame (level in mV, bit, noise draw in mV), the search codes and the trim code."""
+    """Decisions of every frame (level in mV, bit, noise in mV), each frame's code and the trim code."""
     time, columns = read_columns(os.path.join(folder, 'offset_waves'), WAVES)
     supply = columns['vddd']
     if logic_at(time, columns['cal'], supply, FRAME_START):
@@ -147,12 +144,10 @@ def read_frames(folder, frames):
             decisions.append((1e3 * level_at(time, level, when + LEVEL_READ),
                               1 if logic_at(time, columns['out'], supply, when + DECISION_READ) else 0,
                               1e3 * level_at(time, columns['noise'], when + NOISE_READ)))
-        code = None
-        if frame['kind'] == 'search':
-            if not logic_at(time, columns['dvalid'], supply, valid_time(index)):
-                raise MeasureError('no dvalid at the end of frame %d' % index)
-            code = read_code(time, columns['dout'], valid_time(index))
-        else:
+        if not logic_at(time, columns['dvalid'], supply, valid_time(index)):
+            raise MeasureError('no dvalid at the end of frame %d' % index)
+        code = read_code(time, columns['dout'], valid_time(index))
+        if frame['kind'] == 'noise':
             held = read_code(time, columns['held'], frame_decisions(index)[0])
             if held != results[0]['code']:
                 raise MeasureError('frame %d holds code %d, the first frame gave %d' % (index, held, results[0]['code']))
@@ -213,48 +208,52 @@ def main():
         print('cpu_noise_s = %.1f' % (child_cpu() - start))
 
         # calibration with noise, then one conversion that searches the trip; the nominal run adds a
-        # search with the top plate sampled low, and fixed inputs with noise about the first trip
+        # search with the top plate sampled low, and two that search the flipping noise at inputs
+        # one sigma either side of the first trip
         start = child_cpu()
-        params = {'step_ceiling': '%.6g' % ceiling, 'code_step': '%.6g' % (CODE_STEP_MV * 1e-3),
-                  'code_zero': '%.6g' % (CODE_ZERO_MV * 1e-3)}
         sigma = noise_uv * 1e-3
-        rng = np.random.default_rng(seed)
-        trim_draws = list(rng.normal(0.0, sigma, len(TRIM_DECISIONS)))
+        noise_step = NOISE_RANGE * sigma / (FULL_CODE + 1)
+        noise_zero = NOISE_RANGE * sigma / 2
+        params = {'step_ceiling': '%.6g' % ceiling, 'code_step': '%.6g' % (CODE_STEP_MV * 1e-3),
+                  'code_zero': '%.6g' % (CODE_ZERO_MV * 1e-3), 'noise_step': '%.6g' % (noise_step * 1e-3),
+                  'noise_zero': '%.6g' % (noise_zero * 1e-3)}
+        trim_draws = list(np.random.default_rng(seed).normal(0.0, sigma, len(TRIM_DECISIONS)))
+        swing = SPREAD_SWING * sigma
         frames = [search_frame()]
         if nominal:
-            count = SPREAD_FRAMES * len(DECISION_CYCLES) // 2
-            spread_levels = [SPREAD_SWING * sigma, -SPREAD_SWING * sigma] * count
-            spread_draws = [draw for pair in zip(stratified_draws(count, sigma, rng),
-                                                 stratified_draws(count, sigma, rng)) for draw in pair]
-            frames += [search_frame(top_shift_mv=-SHIFT_MV)] + fixed_frames(spread_levels, spread_draws)
+            frames += [search_frame(top_shift_mv=-SHIFT_MV), noise_frame(swing), noise_frame(-swing)]
         results, code = run_frames('offset', frames, trim_draws, params, options, header, netlist, folder)
 
         levels, bits, _ = zip(*results[0]['decisions'])
-        offset, passed = search_offset(levels, bits, results[0]['code'])
+        offset, inside = search_trip(levels, bits, results[0]['code'])
         print('trim_code = %d' % code)
         print('search_code = %d' % results[0]['code'])
         print('calibrated_mv = %.4g' % round(offset, 6))
-        print('calibrated_ok = %d' % (passed and abs(offset) <= 1.2))
+        print('calibrated_ok = %d' % (inside and abs(offset) <= OFFSET_LIMIT_MV))
         print('cpu_offset_s = %.1f' % (child_cpu() - start))
         if not nominal:
             return 0
 
         levels, bits, _ = zip(*results[1]['decisions'])
-        shifted, _ = search_offset(levels, bits, results[1]['code'])
+        shifted, inside = search_trip(levels, bits, results[1]['code'])
+        if not inside:
+            raise MeasureError('the shifted search ended at code %d' % results[1]['code'])
         print('shifted_mv = %.4g' % round(shifted, 6))
         print('shift_response_mv = %.4g' % round(shift_response(offset, shifted), 6))
 
-        decisions = [decision for result in results[2:] for decision in result['decisions']]
-        high, low = [], []
-        for index, ((level, bit, draw), planned, planned_draw) in enumerate(zip(decisions, spread_levels, spread_draws)):
-            check_level(level, offset + planned, 'fixed decision %d' % index)
-            check_level(draw, planned_draw, 'the noise of fixed decision %d' % index)
-            (high if planned > 0 else low).append((draw, bit))
-        swing = SPREAD_SWING * sigma
-        gain, wrong = decision_spread(offset + swing, offset - swing, *zip(*high), *zip(*low))
+        # an end code gives a bound, which lies outside the row's limits
+        flips = []
+        for frame, result in zip(frames[2:], results[2:]):
+            levels, bits, noise = zip(*result['decisions'])
+            for index, level in enumerate(levels):
+                check_level(level, offset + frame['level'], 'decision %d at %+.4f mV' % (index, frame['level']))
+            flip, inside = search_trip(noise, bits, result['code'], noise_step, noise_zero)
+            print('flip_noise_%s_uv = %.4g' % ('high' if frame['level'] > 0 else 'low', 1e3 * flip))
+            print('flip_noise_%s_inside = %d' % ('high' if frame['level'] > 0 else 'low', inside))
+            flips.append(flip)
+        gain = noise_gain(offset + swing, offset - swing, *flips)
         print('decision_spread_uv = %.4g' % (gain * noise_uv))
-        print('decision_spread_ratio = %.4g' % gain)
-        print('decision_spread_disagreeing = %d' % wrong)
+        print('decision_spread_ratio = %.4f' % gain)
     except (SimulationError, MeasureError, WaveError) as error:
         print('offset: %s' % error)
         return 1

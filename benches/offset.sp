@@ -1,8 +1,8 @@
 Hublume comparator offset after power-up calibration, searched by the controller's own conversion
 
-* benches/offset.py runs this deck: it sets step_ceiling, stop_time and the code's scale, and
-* writes the sources vcm_src, noise, search_gate, fixed_gate, dither and hold for the frames that
-* it measures
+* benches/offset.py runs this deck: it sets step_ceiling, stop_time and the scales of the codes,
+* and writes the sources vcm_src, draws, search_gate, fixed_gate, noise_gate, dither and hold for
+* the frames that it measures
 
 * reltol 1e-5: at 1e-4 single samples stopped with a time step too small at the onset of the
 * latch's regeneration. gmin back at the simulator's default, because this deck holds one mim
@@ -30,14 +30,14 @@ xcvcm vcm 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xtop vx vcm topsw vdda 0 top_switch
 xcdac vx 0 cap_cmim w=65.6e-6 l=65.6e-6 m=1
 
-* comparator noise: one draw a decision, changed in precharge and held through the evaluation,
-* and zero where no decision needs it
+* comparator noise: the calibration's draws, one a decision, changed in precharge and held through
+* the evaluation. in a noise frame the controller's code sets it instead, 8 sigma over the codes
+bnoise_src noise 0 v = v(draws) + v(noise_gate) * ({noise_step} * v(code) - {noise_zero})
 bnoise inp vx v = v(noise)
 
-* inn through its own 100 ohm and 1 pf. in a search frame the controller's d code sets it, 10 uv a
-* code and 5.12 mv at code 0, so the conversion settles on the trip. in a fixed frame the code
-* of the first frame, held, sets the trip and dither steps about it. in calibration inn is vcm
-.param code_step=10u code_zero=5.12m
+* inn through its own 100 ohm and 1 pf. in a search frame the controller's code sets it, 10 uv a
+* code and 5.12 mv at code 0, so the conversion settles on the trip. in a noise frame the code of
+* the first frame, held, sets the trip and dither a level about it. in calibration inn is vcm
 vcm_ref cm_ref 0 {vcm}
 bcode code 0 v = (512*v(d9) + 256*v(d8) + 128*v(d7) + 64*v(d6) + 32*v(d5) + 16*v(d4) + 8*v(d3)
 + + 4*v(d2) + 2*v(d1) + v(d0)) / {vddd}
