@@ -26,9 +26,10 @@ photodiode: all
 	signoff sim signoff/hublume.toml photodiode --corner tt
 
 # offset and trim benches at slow under the sign-off settings and with reltol 1e-6 and a quarter
-# of the step ceiling, samples 14 and 19 at 0 C and 70 C; outside CI, about an hour on two cores
+# of the step ceiling, samples 14 and 19 at 0 C and 70 C, and the offset bench's nominal runs with
+# their checks; outside CI
 ladder: all
-	$(PYTHON) benches/ladder.py offset --seeds $(LADDER_SEEDS)
+	$(PYTHON) benches/ladder.py offset --seeds $(LADDER_SEEDS),nominal
 	$(PYTHON) benches/ladder.py trim --seeds $(LADDER_SEEDS)
 
 LADDER_SEEDS ?= 14,19

@@ -17,22 +17,24 @@ SETTINGS = {
 
 
 def header(temp, seed):
+    """The sign-off header of one sample, or of the corner's nominal run for seed 'nominal'."""
     models = os.path.expandvars(MODELS)
+    variant = '' if seed == 'nominal' else '_mismatch'
     return '\n'.join([
-        '* slow temp=%s sample %s' % (temp, seed),
-        '.lib %s/cornerMOSlv.lib mos_ss_mismatch' % models,
-        '.lib %s/cornerMOShv.lib mos_ss_mismatch' % models,
-        '.lib %s/cornerRES.lib res_wcs_mismatch' % models,
-        '.lib %s/cornerCAP.lib cap_wcs_mismatch' % models,
-        '.lib %s/cornerHBT.lib hbt_wcs_mismatch' % models,
+        '* slow temp=%s %s' % (temp, seed if seed == 'nominal' else 'sample %s' % seed),
+        '.lib %s/cornerMOSlv.lib mos_ss%s' % (models, variant),
+        '.lib %s/cornerMOShv.lib mos_ss%s' % (models, variant),
+        '.lib %s/cornerRES.lib res_wcs%s' % (models, variant),
+        '.lib %s/cornerCAP.lib cap_wcs%s' % (models, variant),
+        '.lib %s/cornerHBT.lib hbt_wcs%s' % (models, variant),
         '.lib %s/cornerDIO.lib dio_ss' % models,
-        '.option seed=%s reltol=1e-4 gmin=1e-15 method=gear' % seed,
+        '.option seed=%s reltol=1e-4 gmin=1e-15 method=gear' % (1 if seed == 'nominal' else seed),
         '.temp %s' % temp,
         '.param vdd=1.0', '.param vddd=1.0', '.param vref=0.8', '.param vcm=0.65', ''])
 
 
 def run(bench, setting, temp, seed, out):
-    folder = os.path.join(out, bench, setting, 'temp_%s_sample_%s' % (temp, seed))
+    folder = os.path.join(out, bench, setting, 'temp_%s_%s' % (temp, seed if seed == 'nominal' else 'sample_%s' % seed))
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, 'header.spice'), 'w') as handle:
         handle.write(header(temp, seed))
@@ -42,7 +44,8 @@ def run(bench, setting, temp, seed, out):
                 handle.write(source.read() + '\n')
         handle.write('.include %s\n' % os.path.expandvars(STDCELLS))
     # the kit's own spiceinit loads its compiled device models
-    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_SEED=str(seed), PDK='ihp-sg13g2',
+    environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_SEED='' if seed == 'nominal' else str(seed),
+                       PDK='ihp-sg13g2',
                        SPICE_USERINIT_DIR=os.path.expandvars('$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice'),
                        SIGNOFF_HEADER=os.path.join(folder, 'header.spice'),
                        SIGNOFF_NETLIST=os.path.join(folder, 'cells.spice'))
@@ -57,10 +60,10 @@ def main():
     parser = argparse.ArgumentParser(description='one bench at slow under sign-off and tightened settings')
     parser.add_argument('bench', choices=sorted(CELLS))
     parser.add_argument('--temps', default='0,70')
-    parser.add_argument('--seeds', default='14,19')
+    parser.add_argument('--seeds', default='14,19', help='samples, and nominal for the corner\'s own run')
     parser.add_argument('--settings', default='signoff,tight')
     parser.add_argument('-j', type=int, default=2)
-    parser.add_argument('--out', default=os.path.join(ROOT, 'build', 'ladder'))
+    parser.add_argument('--out', default=os.path.join(ROOT, 'build', 'ladder'), type=os.path.abspath)
     arguments = parser.parse_args()
 
     jobs = [(arguments.bench, setting, temp, seed, arguments.out)
