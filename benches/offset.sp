@@ -52,9 +52,9 @@ xcinn inn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 xdut inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 cal out vdda 0 comparator
 
-* controller with the kit's cells as its i/o, except the clock: the controller takes it from the
-* 100 ohm source, because the kit's input buffer clocked only the controller's model and took
-* nearly half the run's time points
+* controller with the kit's cells as its i/o, except the clock. the controller takes it from the
+* 100 ohm source, because the kit's input buffer drove only the controller's model and cost about
+* 60 time points an edge, 40% of a mismatch run
 xiout out_i out vddd 0 sg13g2_buf_1
 .model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model logic_out dac_bridge out_low=0 out_high={vddd}
@@ -75,10 +75,12 @@ xocal cal cal_b vddd 0 sg13g2_buf_2
 xoclkc clkc clkc_b vddd 0 sg13g2_buf_2
 xotopsw topsw topsw_b vddd 0 sg13g2_buf_2
 
-* codes for the bench's converter, dout and the held code; they drive no part of the macro
+* d, dout and the held code as voltages for the bench alone
 aout_code [d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d dout9_d dout8_d dout7_d dout6_d dout5_d
 + dout4_d dout3_d dout2_d dout1_d dout0_d dvalid_d]
 + [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] logic_out
+
+* the first frame's code, held for the noise frames
 .model hold_latch d_dlatch
 ahold9 dout9_d hold_d NULL NULL held9_d NULL hold_latch
 ahold8 dout8_d hold_d NULL NULL held8_d NULL hold_latch
