@@ -2,6 +2,7 @@ import argparse
 import os
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -9,6 +10,7 @@ from spicerun import ROOT, figures
 
 MODELS = '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models'
 STDCELLS = '$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
+CONFIG = os.path.join(ROOT, 'signoff', 'hublume.toml')
 CELLS = {'offset': ['comparator', 'top_switch'], 'trim': ['comparator']}
 SETTINGS = {
     'signoff': [],
@@ -33,14 +35,27 @@ def header(temp, seed):
         '.param vdd=1.0', '.param vddd=1.0', '.param vref=0.8', '.param vcm=0.65', ''])
 
 
-def run(bench, setting, temp, seed, out):
+def netlists():
+    """The netlist that sign-off simulates for each cell: its extraction where the configuration names one."""
+    with open(CONFIG, 'rb') as handle:
+        config = tomllib.load(handle)
+    paths = {cell: os.path.join(ROOT, config['library']['schematic'].format(cell=cell))
+             for cell in config['library']['cells']}
+    for cell in config.get('cell', []):
+        if 'extracted' in cell:
+            paths[cell['name']] = os.path.join(ROOT, cell['extracted'])
+    return paths
+
+
+def run(bench, setting, temp, seed, out, paths):
     folder = os.path.join(out, bench, setting, 'temp_%s_%s' % (temp, seed if seed == 'nominal' else 'sample_%s' % seed))
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, 'header.spice'), 'w') as handle:
         handle.write(header(temp, seed))
     with open(os.path.join(folder, 'cells.spice'), 'w') as handle:
         for cell in CELLS[bench]:
-            with open(os.path.join(ROOT, 'build', 'cells', cell + '.spice')) as source:
+            handle.write('* %s\n' % os.path.relpath(paths[cell], ROOT))
+            with open(paths[cell]) as source:
                 handle.write(source.read() + '\n')
         handle.write('.include %s\n' % os.path.expandvars(STDCELLS))
     # the kit's own spiceinit loads its compiled device models
@@ -66,7 +81,13 @@ def main():
     parser.add_argument('--out', default=os.path.join(ROOT, 'build', 'ladder'), type=os.path.abspath)
     arguments = parser.parse_args()
 
-    jobs = [(arguments.bench, setting, temp, seed, arguments.out)
+    paths = netlists()
+    missing = [paths[cell] for cell in CELLS[arguments.bench] if not os.path.exists(paths[cell])]
+    if missing:
+        print('ladder: %s missing, run make all' % ', '.join(missing))
+        return 1
+    print('netlists: %s' % ', '.join(os.path.relpath(paths[cell], ROOT) for cell in CELLS[arguments.bench]))
+    jobs = [(arguments.bench, setting, temp, seed, arguments.out, paths)
             for temp in arguments.temps.split(',') for seed in arguments.seeds.split(',')
             for setting in arguments.settings.split(',')]
     with ThreadPoolExecutor(arguments.j) as pool:
