@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-
 CELLS := sample_switch top_switch cdac cdac_driver comparator por
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout photodiode converge crossed test check clean
+.PHONY: all cells rtl layout photodiode converge crossed ladder test check clean
 
 all: cells rtl layout
 
@@ -64,6 +64,15 @@ crossed: all
 	signoff sim sweeps/crossed.toml por --corner $(CROSSED) --at ramp_us=10,100,1000 --out build/crossed/por
 	signoff sim sweeps/crossed.toml trim resolve replay --corner $(CROSSED) --samples 0 --out build/crossed/comparator
 	signoff sim sweeps/crossed.toml startup --corner $(CROSSED) --at ramp_us=10 --out build/crossed/startup
+
+# offset and trim benches at slow under the sign-off settings and with reltol 1e-6 and a quarter
+# of the step ceiling, samples 14 and 19 at 0 C and 70 C, and the offset bench's nominal runs with
+# their checks; outside CI
+ladder: all
+	$(PYTHON) benches/ladder.py offset --seeds $(LADDER_SEEDS),nominal
+	$(PYTHON) benches/ladder.py trim --seeds $(LADDER_SEEDS)
+
+LADDER_SEEDS ?= 14,19
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

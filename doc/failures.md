@@ -18,7 +18,7 @@ With an adc_bridge of in_low = 0.3 V and in_high = 0.9 V, the bridge gives an un
 ivlng carries at most 32 bits in one port, and ngspice hung at the first output change of a 34-bit vector. The d_cosim wrapper declares the code (10 bits) as a port of its own ahead of the other 24 outputs, which d_cosim then reads as one vector.
 
 ## Comparator decisions set by the solver
-Early comparator runs gave decisions that moved with the simulator's time step. The comparator benches run with `method=gear` and a step ceiling of 1 ns or less through the decision, and the sign-off options carry `method=gear` for every bench.
+Early comparator runs gave decisions that moved with the simulator's time step. The comparator benches run with `method=gear` and a step ceiling of 1 ns or less through the decision, and the sign-off options carry `method=gear` for every bench. That was not enough at the fast corner (see Wrong late decisions at the fast corner): the options are now `method=trap` with reltol 1e-5.
 
 ## Latch mismatch at 70 C outweighed the first stage
 With the latch's always-on feed device (M10) at a quarter of its present current, the latch's own mismatch, referred to the input at 70 C, outweighed the first stage's. M10 is now 0.3 um by 2 um, about 2.4 uA at ss 0 C.
@@ -36,7 +36,7 @@ The tail node kept a part of the previous decision into the next one. The tail i
 The offset deck was meant to run .noise on its own comparator before the transient, so that its injected noise would follow the corner. A deck that holds a d_cosim instance runs one analysis per process: the Icarus model can't be started twice. The deck injects 125 uV rms a decision, the highest of the noise bench's estimates over the corners (98 to 121 uV) rounded up.
 
 ## Time step too small in long transients
-The por deck's 1 ms ramp at fast 70 C stopped with "timestep too small" at the detector's trip, where the Schmitt output snaps. The deck had `trtol=1`; with the default truncation tolerance it ran to its end at every corner and temperature. In the offset deck one sample of 30 at slow 0 C stopped the same way 56 us in, during a decision; its control script went on, every later `meas` kept its old value, and it printed a trim code and an offset read from stale numbers. The deck now sets `abstol=1e-14` and prints no figure unless the transient reached its end. With that, two of 60 samples at slow 0 C still stopped in a sign-off run, at 48 us and 85 us, at decisions near balance. With `rshunt=1e12` in the offset deck both ran to their ends (+0.2 mV and -0.1 mV), and of six samples rerun with it that had run without it, five gave the same trim code and offset and one ended a trim step away (+0.4 mV before, -0.4 mV after), a calibration decision within noise of its threshold. In the next sign-off run two other samples at slow 0 C (14 and 19) stopped the same way, so the option moved the failures and did not remove them; the offset_calibrated row stands on the pending list. The whole-converter decks cannot take the option: it would put 1 pS on VX for each of the 1024 MIM units (see the first entry).
+The por deck's 1 ms ramp at fast 70 C stopped with "timestep too small" at the detector's trip, where the Schmitt output snaps. The deck had `trtol=1`; with the default truncation tolerance it ran to its end at every corner and temperature. In the offset deck one sample of 30 at slow 0 C stopped the same way 56 us in, during a decision; its control script went on, every later `meas` kept its old value, and it printed a trim code and an offset read from stale numbers. The deck now sets `abstol=1e-14` and prints no figure unless the transient reached its end. With that, two of 60 samples at slow 0 C still stopped in a sign-off run, at 48 us and 85 us, at decisions near balance. With `rshunt=1e12` in the offset deck both ran to their ends (+0.2 mV and -0.1 mV), and of six samples rerun with it that had run without it, five gave the same trim code and offset and one ended a trim step away (+0.4 mV before, -0.4 mV after), a calibration decision within noise of its threshold. In the next sign-off run two other samples at slow 0 C (14 and 19) stopped the same way, so the option moved the failures and did not remove them. Under trapezoidal integration with reltol 1e-5, the settings that cured the fast corner's decisions, every one of the 60 samples runs to its end at 0 C and at 70 C, and the offset bench starts its transient from rest (uic). The whole-converter decks cannot take the option: it would put 1 pS on VX for each of the 1024 MIM units (see the first entry).
 
 ## Release taken at a spurious crossing
 The startup bench took the first rising crossing of RST_N over half of VDDA as the release, and on the fast 100 us ramp found one at 0.135 V, where both are near zero. It now takes the last release before the first valid code.
@@ -45,7 +45,7 @@ The startup bench took the first rising crossing of RST_N over half of VDDA as t
 The offset deck's seeded noise source changed its value 250 ns after each clock edge, which is inside the comparator's evaluation (CLKC high from the falling edge of CLK), while its comment said it changed during precharge. Its delay is now 750 ns, so each value is held from one precharge to the next and each decision sees one draw.
 
 ## Wrong late decisions at the fast corner
-At ff, 1.3 V, 70 C the photodiode deck read the 1 nA pixel (0.2 V) as 263. Its waveforms show the top plate 3.2, 4.7 and 5.4 mV above VCM at three late decisions that kept their bits, while a decision at 6.2 mV dropped its bit; the first stage's DIP fell about 4 ns ahead of DIN in each of them, so the second stage and output latch decided against the first stage. The same decisions move with the simulator's step ceiling. Not fixed yet; the rows stand on the pending list.
+At ff, 1.3 V, 70 C the photodiode deck read the 1 nA pixel (0.2 V) as 263. Its waveforms show the top plate 3.2, 4.7 and 5.4 mV above VCM at three late decisions that kept their bits, while a decision at 6.2 mV dropped its bit; the first stage's DIP fell about 4 ns ahead of DIN in each of them, so the second stage and output latch decided against the first stage. The same decisions moved with the simulator's step ceiling. The cause was the solver: ngspice limits its truncation error to reltol times the larger of a node's charge and chgtol (10 fC), which under reltol 1e-4 is too loose for latch nodes that hold a few fC. Replayed on the comparator alone, a tighter chgtol alone removed the wrong decisions. The sign-off options are now trapezoidal integration with reltol 1e-5 for every bench; the deck then reads 255 and 511 at fast, the same with reltol 1e-6 and a quarter of the step ceiling (doc/design_review.rst, R19 and the convergence ladder).
 
 ## A new frame timing stopped the photodiode deck
 Moving the converter's power-up from 130 us to 122 us in the photodiode deck, with a column that skipped the parked frame, made the typical and slow runs stop with "timestep too small" at a comparator decision, although nothing in the circuit changed. With `abstol=1e-14` the typical and fast runs reached their ends, but the slow run had used 36 CPU-minutes and not finished when it was stopped. The deck went back to a power-up at 130 us with the parked frame, which ran to its end at all three corners without the option; the offset deck and the comparator decks keep `abstol=1e-14`.
@@ -67,3 +67,12 @@ Once the comparator had its layout key, a trim-sides swap drawn in the layout sc
 
 ## Power-on reset runs stopped at crossed corners
 At fs, 1.3 V and at ff with slow passives, two power-on reset runs at 0 C (1 ms and 100 us ramps) stopped with "timestep too small" on the supply node where the Schmitt output snaps, under reltol 1e-4 with gear. Both ran to their ends at reltol 1e-5 (release 0.901 V and 0.875 V), which the sign-off options now use.
+
+## Decision spread read 0.755 at slow 0 C
+The offset bench's first check of R8 took two inputs 0.75 sigma either side of a trip known to 0.1 mV and counted the decisions that flipped. At slow 0 C the trip lay 58 uV below the assumed one, so the upper input sat 1.43 sigma above the trip, flipped once in 40 decisions, and the ratio read 0.755 although no decision disagreed with one threshold. The bench now centres the inputs one .noise sigma either side of the trip that the controller's own search found to 10 uV, and lets the controller search the noise draw that flips the decision at each; the ratio reads 1.00 at 0 C and 70 C.
+
+## The latch fired after the first stage had converged at fast
+With the trim unit at 0.48 um, all four mismatch samples of the trim deck at ff, 1.3 V, 70 C could not be trimmed. Their waveforms show DIP and DIN both falling to within 0.08 to 0.13 mV of each other before the latch's feed devices (XM16, XM17, 0.5 um long) had let the latch start, so the second stage saw almost none of the first stage's lead. The feed devices are now 0.13 um long: the same four samples trim, with ranges of +49.7 to +51.8 and -40.9 to -46.0 mV.
+
+## Operating point failed at reltol 1e-5
+The replay deck's operating point failed at slow under reltol 1e-5, with the NOR output latch and the floating top plate both free. The deck now starts from rest with the latch low (`.ic v(out)=0` and `uic`), as the offset bench does.
