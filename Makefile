@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-
 CELLS := sample_switch top_switch cdac cdac_driver comparator por
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout photodiode converge crossed ladder test check clean
+.PHONY: all cells rtl layout photodiode converge crossed crossed-por crossed-comparator crossed-startup ladder test check clean
 
 all: cells rtl layout
 
@@ -57,12 +57,19 @@ converge: all
 	$(PYTHON) benches/converge.py build/converge/adopted build/converge/tightened
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives that
-# the locked corners leave out (sweeps/crossed.toml); not part of make check
-CROSSED := sf_1v0_cold,sf_1v3_hot,fs_1v0_cold,fs_1v3_hot,ss_1v0_hot,ff_1v0_cold,ss_passives_fast,ff_passives_slow
+# the locked corners leave out (sweeps/crossed.toml); not part of make check. make -k crossed runs
+# every block even when one misses a row
+CROSSED := sf_1v0_cold,sf_1v3_hot,fs_1v0_cold,fs_1v3_hot,ss_1v0_hot,ss_1v3_cold,ff_1v0_cold,ss_passives_fast,ff_passives_slow
 
-crossed: all
+crossed: crossed-por crossed-comparator crossed-startup
+
+crossed-por: all
 	signoff sim sweeps/crossed.toml por --corner $(CROSSED) --at ramp_us=10,100,1000 --out build/crossed/por
+
+crossed-comparator: all
 	signoff sim sweeps/crossed.toml trim resolve replay --corner $(CROSSED) --samples 0 --out build/crossed/comparator
+
+crossed-startup: all
 	signoff sim sweeps/crossed.toml startup --corner $(CROSSED) --at ramp_us=10 --out build/crossed/startup
 
 # offset and trim benches at slow under the sign-off settings and with reltol 1e-6 and a quarter

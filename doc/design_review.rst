@@ -20,7 +20,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious
      - One unit trim capacitor, present only while CAL is high, shifts the search by half a step so that it rounds. The plan put it on DIN; R12 shows that side doubles the error, so it is on DIP. Step at most 1.0 mV at slow 70 C with at least +-25 mV range.
      - trim deck (cal_shift_steps, project row trim_cal_half_step; range rows); offset deck, 30 samples at slow 0 C and 70 C
-     - fixed in the comparator; offset rows in the sign-off run: 58 of 60 samples ran and all lie between -0.7 and +0.9 mV; 2 samples stop with a time step too small, so offset_calibrated has no value and stands on the pending list (clean-clone sign-off run of 2026-12-20 06:30)
+     - fixed in the comparator; offset_calibrated met at 0 C and 70 C with every one of the 60 samples giving a figure: -0.685 to +0.415 mV at 0 C and -0.615 to +0.365 mV at 70 C (single run of the offset bench at slow on the drawn comparator's extraction, 2026-12-20 18:53; the clean-clone sign-off run of 2026-12-20 (README, Results) for the row)
    * - R2
      - A Vtn + abs(Vtp) detector trips near 1.12 V at slow, so RST_N never rises on a ramp that stops at 1.0 V, and near 0.78 V at fast.
      - serious
@@ -56,13 +56,13 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - moderate
      - The staircase is applied on INN through its own 100 ohm and 1 pF in 0.1 mV a decision, and a sample whose output never flips fails. The plan's +-3 mV is now +-1.45 mV: see P6.
      - offset deck
-     - fixed in the bench. The review's check that a known 0.5 mV shift moves the reported offset by 0.5 mV is not run
+     - fixed in the bench. The project row offset_shift_response samples the top plate 0.5 mV below VCM after calibration and searches the trip again: the reported offset moves by 0.50 mV at 0 C and at 70 C (single run of 18:53)
    * - R8
      - Noise injected as trrandom with a 1 ns step is averaged over the first stage's integration, so each decision sees about 55 uV instead of 350 uV.
      - moderate
-     - Each noise value is held for a whole clock and changes during precharge.
+     - Each noise value is held for a whole clock and changes during precharge. The noise is sized by a .noise run of the same comparator, corner and sample in the bench's first ngspice process (P2).
      - offset deck; a print of the spread of decisions at a fixed input
-     - noise held a clock: fixed, after the deck's first cut changed its value 250 ns into the evaluation (doc/failures.md). The spread print is not built and stands in signoff/pending
+     - fixed. The project row offset_decision_spread lets the controller search the noise draw that flips the decision at two fixed inputs one .noise sigma either side of the trip; ratio 1.00 at 0 C and 70 C (flipping draws -97.8 and +97.0 uV against a .noise estimate of 97.4 uV at 0 C; -115.7 and +114.8 uV against 115.2 uV at 70 C; single run of 18:53). A ratio of 1 says each decision sees the whole draw: the first stage does not average it
    * - R9
      - A row with samples and no corners ran at typical only, so the DNL seeds never met the worst corner.
      - moderate
@@ -80,13 +80,55 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious
      - SAMPLE_OUT is high from cycle 0 until the rising edge of cycle 5, after SAMPLE has opened. The photodiode deck changes pixels at the falling edge of SAMPLE_OUT, including a 0 V to 0.8 V step.
      - project rows photodiode_dark_before_step and photodiode_bright_after_step; tests/ctrl_tb.sv
-     - fixed in the controller; 58 of 60 samples ran and all lie between -0.7 and +0.9 mV; 2 samples stop with a time step too small, so offset_calibrated has no value and stands on the pending list (clean-clone sign-off run of 2026-12-20 06:30)1
+     - fixed in the controller; photodiode_dark_before_step and photodiode_bright_after_step met at every corner (the clean-clone sign-off run of 2026-12-20 (README, Results))
    * - R12
      - With the calibration unit on DIN the search stops half a step early, and once the unit is removed the residual is 0.5 to 1.5 steps instead of +-0.5.
      - serious
      - The CAL unit is on DIP, present only during the search.
      - trim deck prints cal_shift_steps (project row trim_cal_half_step, 0.35 to 0.65 steps)
-     - the case held: on DIN the schematic's residual was +0.39 to +1.22 mV (trim deck at the corners). Fixed: on DIP; 58 of 60 samples ran and all lie between -0.7 and +0.9 mV; 2 samples stop with a time step too small, so offset_calibrated has no value and stands on the pending list (clean-clone sign-off run of 2026-12-20 06:30)2
+     - the case held: on DIN the schematic's residual was +0.39 to +1.22 mV (trim deck at the corners). Fixed: on DIP; trim_cal_half_step 0.425 steps at slow 0 C and 0.511 at 70 C on the extraction (single run of the trim deck at slow after the latch-feed change, P8)
+   * - R13
+     - The run budget was below the first cut's measured costs (photodiode 13.4, power 19.3, offset 84 and trim 62 core-minutes in all); with the agreement bench and the model the run reaches about 376 core-minutes, 47 minutes on 8 cores at best.
+     - serious (CI time)
+     - The trim deck's 60 mismatch runs search only the untrimmed trip that offset_uncalibrated reads (benches/trim.py; 20 to 26 s of CPU a run against 93 s for the corner run with all searches). Trapezoidal integration, the output-only buffers dropped, the photodiode and power decks stopped after their last code, the power deck cut from 8 to 4 inputs.
+     - the clean-clone sign-off run's logs; the README's CPU table
+     - open, on the pending list (ci-time): the clean-clone sign-off run of 2026-12-20 (README, Results) took longer than 30 minutes
+   * - R14
+     - The sign-off extraction writes each trim unit as its own device, so the comparator grows from 61 to about 177 transistors, and the offset and trim runs double.
+     - serious (CI time)
+     - layout/netlist.py merges equal parallel units of Magic's extraction into the schematic's devices and keeps Magic's capacitance; it is the comparator's `extracted` netlist (61 devices) and LVS matches it against the schematic.
+     - resolve deck at slow on the schematic, the merged extraction and signoff's own extraction; offset bench's CPU on schematic and extraction
+     - fixed: resolve at slow 51.7 s of CPU on the schematic, 60.4 s on the merged extraction, 134.9 s on signoff's own 181-device extraction (single runs); offset 45.3 s a sample on the schematic against 45.9 s on the extraction (means over the 120 runs of two single runs at slow)
+   * - R15
+     - The trim range at slow had 4.6% margin (+26.2 mV against 25); the drawn array adds about 12 fF on DIP and DIN beyond the 3 fF estimate, so the extracted range would fall to about +-22 to +-24 mV.
+     - serious (trim_range rows)
+     - 15 fF on DIP and DIN in the schematic, then the trim unit lengthened from 0.315 to 0.48 um: slow 0 C +21.2, +23.7, +25.8, +27.7, +28.5 and +29.3 mV for 0.315, 0.36, 0.40, 0.44, 0.46 and 0.48 um (trim deck at slow, schematic).
+     - trim deck at slow on the schematic with the new loads, then on the extraction
+     - fixed: DIP and DIN extract at 17.25 and 17.32 fF; range +32.3/-32.5 mV at slow 0 C and +-38.5 mV at 70 C on the extraction (single run of the trim deck after P8). The step at slow 70 C is 1.22 mV, over the plan's 1.2 mV: see P10
+   * - R16
+     - The planted trim-sides fault edited the comparator's schematic; with the layout key set every bench simulates the extraction, so the fault would change nothing.
+     - serious (CI, fault coverage)
+     - tests/faults/trim_sides.patch exchanges the arrays in the schematic and in layout/comparator.tcl together, so LVS still matches and the extraction carries the swap. The second circuit fault is in a block that stays schematic: tests/faults/por_tap.patch stacks the detector on the ladder's third tap, caught by por_trip_budget (trip 0.446 to 0.631 V, single run). The layout fault pair_finger_gate (one input-pair finger on the other gate) is caught by LVS in signoff/comparator.toml.
+     - the sign-off runs' fault checks
+     - fixed: trim_sides and por_tap caught in the sign-off run of signoff/hublume.toml, pair_finger_gate in that of signoff/comparator.toml (the clean-clone sign-off run of 2026-12-20 (README, Results))
+   * - R17
+     - A resolve case at +-0.4 mV about VCM after calibration passes or fails by where the residual offset falls, and it had passed in the run where the converter read 263.
+     - moderate (a misleading check)
+     - benches/replay.sp: the comparator alone on a floating 6.5 pF top plate stepped by its bottom plate, calibrated by the controller, then 20 decisions stepped from 200 mV down to 2 mV either side of the trip; each decision's sign is checked.
+     - project row replay_wrong_decisions at every corner
+     - built: 0 wrong decisions at tt, slow and fast (single run after P8; the clean-clone sign-off run of 2026-12-20 (README, Results))
+   * - R18
+     - An abutted A B B A row with shared diffusion gives LVS two extra transistors and DIP about 2 fF more than DIN, 0.7 mV of systematic offset.
+     - moderate (LVS, trim margin)
+     - A cross-coupled quad of the input pair, each finger on its own diffusion, dummies with every terminal on VSS that LVS drops, drains drawn alike and routed mirror-symmetric (layout/comparator.tcl).
+     - LVS; the extraction's DIP and DIN
+     - fixed: LVS matches 61 devices and 13 ports; DIP and DIN extract at 17.25 and 17.32 fF (0.07 fF apart); signoff/comparator.toml ends SIGNOFF PASS (the clean-clone sign-off run of 2026-12-20 (README, Results))
+   * - R19
+     - The first cut read 263 for 256 at fast because late decisions came out wrong; replayed on the comparator alone under reltol 1e-4 with gear the trips wandered from +2.8 to +7 mV with history, non-monotonic.
+     - serious (every comparator figure at fast)
+     - The sign-off options are trapezoidal integration with reltol 1e-5 and gmin 1e-15 for every bench, chosen by the convergence ladder below. The cause: the truncation limit is reltol times the larger of a node's charge and chgtol (10 fC), too loose for latch nodes that hold a few fC.
+     - the ladder below; make converge reruns the replay deck under both settings
+     - fixed in the options; no history effect remains under converged settings (replay deck, ladder below)
    * - P1
      - A floating top plate drifted 65 uV/us at typical with every driver static: ngspice's default gmin of 1e-12 S across each of the 1024 MIM units.
      - serious (simulation only)
@@ -98,7 +140,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - moderate
      - The offset deck injects 125 uV rms a decision, the highest of the noise deck's estimates over the corners rounded up; it is a constant and does not follow a change of the comparator.
      - offset deck
-     - open: the constant must be renewed by hand when the comparator changes
+     - closed: the offset bench is a command bench (benches/offset.py). Its first ngspice process runs .noise on the same comparator, corner and sample, and the transient in a second process injects that figure (92.8 to 102.4 uV at slow 0 C, 109.6 to 120.7 uV at 70 C over the 60 samples, single run of 18:53)
    * - P3
      - The photodiode deck with power-up, calibration and then a 200 us integration ran past 300 us of simulated time on the whole circuit.
      - moderate (CI time)
@@ -116,16 +158,79 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious (CI time)
      - so far: benches listed longest first, the offset deck cut to three frames, the startup deck to 70 us after the ramp. Not enough: the cost is in the clock edges of about 470 PSP devices (three to four Newton iterations at 30 ms a time point) and in the number of runs; the power run, which signoff starts last, alone takes 19 minutes
      - the sign-off run's logs
-     - open: the run is over the 30 minutes that the project aims at
+     - open, on the pending list (ci-time); see R13 for the levers and their gains
    * - P6
      - The offset deck took about 4 CPU-minutes a sample under a full sign-off load, 60 samples in all, and one sample in 30 stopped with a time step too small and printed figures from stale measures.
      - serious (CI time, a false figure)
      - The staircase covers +1.45 to -1.45 mV (30 decisions, three frames) instead of +-3 mV: the limit is 1.2 mV, so a sample beyond the staircase fails either way, and gets the staircase's end as its figure. The step ceiling is 50 ns (the same decisions as 10 ns on the samples compared), abstol is 1e-14 and rshunt 1e12, and the deck prints nothing when its transient stops early.
      - offset deck
-     - the three-frame deck takes about 1.5 core-minutes a sample; its stops at near-balanced decisions are not removed (doc/failures.md), and offset_calibrated stands on the pending list
+     - closed: under trapezoidal integration with reltol 1e-5 (R19) every one of the 60 samples runs to its end at 0 C and 70 C (single run of 18:53 on the extraction, 34 to 53 s of CPU a sample); the staircase has given way to the controller's own search of the trip (10 uV a code)
    * - P7
      - At ff, 1.3 V, 70 C the comparator's late decisions in a conversion do not follow its input: in the photodiode deck's 1 nA frame it kept the bit with the top plate 3.2, 4.7 and 5.4 mV above VCM and dropped it at 6.2 mV, so 0.2 V read 263. The first stage did see the sign (DIP fell about 4 ns before DIN out of about 40 ns), so the second stage decided against it. The same decisions moved with the simulator's step control (fast first code 513 with a 100 ns step ceiling, 510 with 5 ns). The trim deck at fast, with no mismatch, finds the untrimmed trip at -5.8 mV and a trim step of 1.95 mV (0.84 mV at slow), so the comparator's own balance moves far at this corner.
      - serious (photodiode rows at fast)
      - none yet. The second stage must take the first stage's lead before both outputs have fallen; candidates are a stronger latch feed at the fast corner or a first-stage tail that tracks it, with a resolve case that checks the sign of small inputs at fast
      - photodiode deck at fast; resolve deck
-     - open, on the pending list
+     - closed: the error was the solver's (R19). Under trapezoidal integration with reltol 1e-5 the photodiode deck reads 255 and 511 at fast, the same with reltol 1e-6 and a quarter of the step ceiling (convergence ladder below), and the replay deck finds no wrong decision at fast. P8 is a second fault at the same corner that the ladder did not show
+   * - P8
+     - With the trim unit at 0.48 um, all four mismatch samples at ff, 1.3 V, 70 C were untrimmable in the trim deck: the latch fired only after DIP and DIN had both fallen and converged to within 0.08 to 0.13 mV, so the second stage saw almost none of the first stage's lead.
+     - serious (offset at fast)
+     - The latch's feed devices XM16 and XM17 are 0.13 um long instead of 0.5 um, so the latch starts while DIP and DIN still differ; the layout's via moved, DRC and LVS pass.
+     - trim deck at fast 70 C with four samples; resolve and replay decks
+     - fixed: the four samples untrimmed -5.53 to -3.34 mV, range +49.7 to +51.8 / -40.9 to -46.0 mV, all trimmable; resolve 65.6 to 76.1 ns at tt, slow and fast (single runs). The specification judges offset over mismatch at slow only, so no row covers the fast corner's mismatch
+   * - P9
+     - Crossed corners (issue 5): sf and fs at 1.0 V 0 C and 1.3 V 70 C, ss at 1.0 V 70 C, ff at 1.0 V 0 C, and ss and ff against fast and slow passives; each block's shortest bench once, outside CI (sweeps/crossed.toml, make crossed).
+     - check
+     - none needed so far
+     - make crossed: por at three ramps, trim, resolve, replay and startup at each crossing
+     - comparator and converter met at every crossing: trim range +32.2/-32.5 mV at worst (ss_passives_fast), cal shift 0.446 to 0.511 steps, resolve 54.4 to 84.9 ns (worst ss_1v0_hot), replay 0 wrong decisions, startup first code 512 to 513 for 0.4 V with trim code 31 and 56 clocks (make crossed on the drawn comparator after P8, 2026-12-20 19:00 to 19:37). The power-on reset misses por_release at slow-PMOS cold crossings with the high supply: 1.068 V at sf, 1.3 V, 0 C and 1.225 V at ss, 1.3 V, 0 C on the 10 us ramp (1.025 V on the 100 us ramp), and it pulses RST_N high for about 0.4 us near 0.61 V at sf, 0 C; see P11
+   * - P10
+     - The trim step at slow 70 C is 1.22 mV on the extraction after P8, over the 1.2 mV that R15 set as the plan's budget.
+     - minor
+     - none: the budget served the offset rows, which are met with margin (worst -0.685 mV against 1.2 mV over 120 samples at slow)
+     - trim deck and offset bench at slow
+     - accepted; the plan's budget is read as a guide for the offset rows, which judge it
+   * - P11
+     - Near its trip the detector's output falls by only tens of mV a microsecond at slow-PMOS cold corners (a fraction of a nA into about 8 fF on DET), so on fast ramps to 1.3 V the reset releases 1 to 10 us after the supply has passed the trip: 1.225 V at ss, 1.3 V, 0 C on a 10 us ramp. The locked corners test slow only at 1.0 V, where the supply stops below the late release.
+     - serious (por_release outside the locked corners)
+     - none yet. Removing the coupling capacitor XM23 from DET brought sf, 1.3 V, 0 C to 1.005 V but widened the low-supply pulse to 0.60 to 0.88 V; doubling every detector and mirror device made it 1.190 V, because the ladder's taps carry the larger gates late on a fast ramp (doc/failures.md). The detector needs more current, or less capacitance on DET, with its ladder rebalanced
+     - make crossed-por at ss_1v3_cold and sf_1v3_hot
+     - open, on the pending list (crossed-por-release)
+
+
+Convergence ladder
+------------------
+
+Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-5, gmin=1e-15, the deck's own step ceiling) and under tightened ones (T: reltol=1e-6 and a quarter of the step ceiling). A deck counts as converged when its codes, trim code and offset are the same under both. Every run below is a single run outside CI; "schematic" runs were made before the comparator was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 30 20
+
+   * - deck
+     - settings tried
+     - result
+     - cost
+   * - replay, fast, trim code 34
+     - reltol 1e-4 with gear (the first cut's options); gear with xtrtol=7; trap reltol 1e-4 with chgtol 1e-15; A; T
+     - 2, 6, 0, 0 and 0 wrong decisions; A and T take the same decisions. A tighter chgtol alone mends it, which places the cause in the truncation limit on few-fC latch nodes
+     - about 3 core-minutes a pass
+   * - photodiode, tt, slow, fast (schematic)
+     - A; T
+     - codes 0, 1023, 256, 512 at tt and slow and 0, 1023, 255, 511 at fast under both
+     - A 792 to 1013 s of CPU; T 2100 to 2500 s
+   * - startup, tt, slow, fast, 10 us and 100 us ramps (schematic)
+     - A; T
+     - first code of 0.4 V 512, 512, 511, trim code 31, 31, 32, 56 clocks, the same under both at both ramps
+     - A about 58 core-minutes a pass
+   * - offset, slow, 0 C and 70 C, samples 14, 19 and nominal (schematic; make ladder)
+     - A; T
+     - the same trim code and search code in all six pairs; nominal shift response 0.5 mV and spread ratio 1.00 under both
+     - T 1.6 to 1.9 times the CPU of A
+   * - power, tt
+     - A; T
+     - 0.5996 uW under A (VDDA 0.4192, VREF 0.1804, VCM -0.0460 uW) and 0.5992 uW under T (0.4188, 0.1804, -0.0460 uW)
+     - A 1040 s of analysis, T 2151 s
+   * - por, crossed corners
+     - reltol 1e-4 with gear; A
+     - two of 48 runs stopped with a time step too small at the Schmitt snap under the first; both ran to their ends under A
+     - about 2 times the CPU
