@@ -20,7 +20,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious
      - One unit trim capacitor, present only while CAL is high, shifts the search by half a step so that it rounds. The plan put it on DIN; R12 shows that side doubles the error, so it is on DIP. Step at most 1.0 mV at slow 70 C with at least +-25 mV range.
      - trim deck (cal_shift_steps, project row trim_cal_half_step; range rows); offset deck, 30 samples at slow 0 C and 70 C
-     - fixed in the comparator; offset_calibrated met at 0 C and 70 C with every one of the 60 samples giving a figure: -0.685 to +0.415 mV at 0 C and -0.615 to +0.365 mV at 70 C (single run of the offset bench at slow on the drawn comparator's extraction, 2026-12-20 18:53; the clean-clone sign-off run of 2026-12-20 (README, Results) for the row)
+     - fixed in the comparator; offset_calibrated met at 0 C and 70 C with every one of the 60 samples giving a figure: -0.685 to +0.415 mV at 0 C and -0.615 to +0.365 mV at 70 C (single run of the offset bench at slow on the drawn comparator's extraction, 2026-12-20 18:53; the clean-clone sign-off run of 2026-12-20 19:48 (README, Results) for the row)
    * - R2
      - A Vtn + abs(Vtp) detector trips near 1.12 V at slow, so RST_N never rises on a ramp that stops at 1.0 V, and near 0.78 V at fast.
      - serious
@@ -80,7 +80,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious
      - SAMPLE_OUT is high from cycle 0 until the rising edge of cycle 5, after SAMPLE has opened. The photodiode deck changes pixels at the falling edge of SAMPLE_OUT, including a 0 V to 0.8 V step.
      - project rows photodiode_dark_before_step and photodiode_bright_after_step; tests/ctrl_tb.sv
-     - fixed in the controller; photodiode_dark_before_step and photodiode_bright_after_step met at every corner (the clean-clone sign-off run of 2026-12-20 (README, Results))
+     - fixed in the controller; photodiode_dark_before_step and photodiode_bright_after_step met at every corner (the clean-clone sign-off run of 2026-12-20 19:48 (README, Results))
    * - R12
      - With the calibration unit on DIN the search stops half a step early, and once the unit is removed the residual is 0.5 to 1.5 steps instead of +-0.5.
      - serious
@@ -92,7 +92,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious (CI time)
      - The trim deck's 60 mismatch runs search only the untrimmed trip that offset_uncalibrated reads (benches/trim.py; 20 to 26 s of CPU a run against 93 s for the corner run with all searches). Trapezoidal integration, the output-only buffers dropped, the photodiode and power decks stopped after their last code, the power deck cut from 8 to 4 inputs.
      - the clean-clone sign-off run's logs; the README's CPU table
-     - open, on the pending list (ci-time): the clean-clone sign-off run of 2026-12-20 (README, Results) took longer than 30 minutes
+     - open, on the pending list (ci-time). In the clean-clone run of 2026-12-20 19:48 against the first cut's: trim 62.3 to 44.4 core-minutes and offset 84.4 to 64.4 (both now on the extraction, the offset with its own .noise); photodiode 40.2 to 56.6, startup 51.2 to 59.8 and por 16.3 to 25.8, the cost of reltol 1e-5 and of the extraction; 280 core-minutes in all, 52 minutes of wall time
    * - R14
      - The sign-off extraction writes each trim unit as its own device, so the comparator grows from 61 to about 177 transistors, and the offset and trim runs double.
      - serious (CI time)
@@ -110,19 +110,19 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious (CI, fault coverage)
      - tests/faults/trim_sides.patch exchanges the arrays in the schematic and in layout/comparator.tcl together, so LVS still matches and the extraction carries the swap. The second circuit fault is in a block that stays schematic: tests/faults/por_tap.patch stacks the detector on the ladder's third tap, caught by por_trip_budget (trip 0.446 to 0.631 V, single run). The layout fault pair_finger_gate (one input-pair finger on the other gate) is caught by LVS in signoff/comparator.toml.
      - the sign-off runs' fault checks
-     - fixed: trim_sides and por_tap caught in the sign-off run of signoff/hublume.toml, pair_finger_gate in that of signoff/comparator.toml (the clean-clone sign-off run of 2026-12-20 (README, Results))
+     - fixed: trim_sides and por_tap caught in the sign-off run of signoff/hublume.toml, pair_finger_gate in that of signoff/comparator.toml (the clean-clone sign-off run of 2026-12-20 19:48 (README, Results))
    * - R17
      - A resolve case at +-0.4 mV about VCM after calibration passes or fails by where the residual offset falls, and it had passed in the run where the converter read 263.
      - moderate (a misleading check)
      - benches/replay.sp: the comparator alone on a floating 6.5 pF top plate stepped by its bottom plate, calibrated by the controller, then 20 decisions stepped from 200 mV down to 2 mV either side of the trip; each decision's sign is checked.
      - project row replay_wrong_decisions at every corner
-     - built: 0 wrong decisions at tt, slow and fast (single run after P8; the clean-clone sign-off run of 2026-12-20 (README, Results))
+     - built: 0 wrong decisions at tt, slow and fast (single run after P8; the clean-clone sign-off run of 2026-12-20 19:48 (README, Results))
    * - R18
      - An abutted A B B A row with shared diffusion gives LVS two extra transistors and DIP about 2 fF more than DIN, 0.7 mV of systematic offset.
      - moderate (LVS, trim margin)
      - A cross-coupled quad of the input pair, each finger on its own diffusion, dummies with every terminal on VSS that LVS drops, drains drawn alike and routed mirror-symmetric (layout/comparator.tcl).
      - LVS; the extraction's DIP and DIN
-     - fixed: LVS matches 61 devices and 13 ports; DIP and DIN extract at 17.25 and 17.32 fF (0.07 fF apart); signoff/comparator.toml ends SIGNOFF PASS (the clean-clone sign-off run of 2026-12-20 (README, Results))
+     - fixed: LVS matches 61 devices and 13 ports; DIP and DIN extract at 17.25 and 17.32 fF (0.07 fF apart); signoff/comparator.toml ends SIGNOFF PASS (the clean-clone sign-off run of 2026-12-20 19:48 (README, Results))
    * - R19
      - The first cut read 263 for 256 at fast because late decisions came out wrong; replayed on the comparator alone under reltol 1e-4 with gear the trips wandered from +2.8 to +7 mV with history, non-monotonic.
      - serious (every comparator figure at fast)
@@ -152,13 +152,13 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - minor
      - none yet: the release still lies inside 0.8 to 1.0 V, and the converter's first code follows it by 56 clocks
      - por deck
-     - open
+     - open: on a ramp to 1.3 V the same delay puts the release above 1.0 V at slow-PMOS cold corners (P11)
    * - P5
      - Whole-circuit decks take longer than the plan's 2 to 5 minutes a run: a whole-converter run takes 13 to 20 core-minutes under a full load (photodiode 15, startup up to 13, power 19), and the 60 offset samples and 63 trim runs add about 90 and 67 core-minutes; the clean-clone run took 51 minutes on 8 cores.
      - serious (CI time)
      - so far: benches listed longest first, the offset deck cut to three frames, the startup deck to 70 us after the ramp. Not enough: the cost is in the clock edges of about 470 PSP devices (three to four Newton iterations at 30 ms a time point) and in the number of runs; the power run, which signoff starts last, alone takes 19 minutes
      - the sign-off run's logs
-     - open, on the pending list (ci-time); see R13 for the levers and their gains
+     - open, on the pending list (ci-time); see R13 for the levers and their gains. The power run (19 minutes) started 28 minutes into the converter's run of 2026-12-20 19:48, after the other benches, and ended it
    * - P6
      - The offset deck took about 4 CPU-minutes a sample under a full sign-off load, 60 samples in all, and one sample in 30 stopped with a time step too small and printed figures from stale measures.
      - serious (CI time, a false figure)
@@ -182,7 +182,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - check
      - none needed so far
      - make crossed: por at three ramps, trim, resolve, replay and startup at each crossing
-     - comparator and converter met at every crossing: trim range +32.2/-32.5 mV at worst (ss_passives_fast), cal shift 0.446 to 0.511 steps, resolve 54.4 to 84.9 ns (worst ss_1v0_hot), replay 0 wrong decisions, startup first code 512 to 513 for 0.4 V with trim code 31 and 56 clocks (make crossed on the drawn comparator after P8, 2026-12-20 19:00 to 19:37). The power-on reset misses por_release at slow-PMOS cold crossings with the high supply: 1.068 V at sf, 1.3 V, 0 C and 1.225 V at ss, 1.3 V, 0 C on the 10 us ramp (1.025 V on the 100 us ramp), and it pulses RST_N high for about 0.4 us near 0.61 V at sf, 0 C; see P11
+     - comparator and converter met at every crossing: trim range +32.2/-32.5 mV at worst (ss_passives_fast), cal shift 0.446 to 0.511 steps, resolve 54.4 to 84.9 ns (worst ss_1v0_hot), replay 0 wrong decisions, startup first code 512 to 513 for 0.4 V with trim code 31 and 56 clocks (make crossed on the drawn comparator after P8, 2026-12-20 19:00 to 19:37; ss, 1.3 V, 0 C added afterwards and run alone: range +35.2/-35.8 mV, resolve 68.5 ns, 0 wrong decisions, first code 512 with trim code 31). The power-on reset misses por_release at slow-PMOS cold crossings with the high supply: 1.068 V at sf, 1.3 V, 0 C and 1.225 V at ss, 1.3 V, 0 C on the 10 us ramp (1.025 V on the 100 us ramp), and it pulses RST_N high for about 0.4 us near 0.61 V at sf, 0 C; see P11
    * - P10
      - The trim step at slow 70 C is 1.22 mV on the extraction after P8, over the 1.2 mV that R15 set as the plan's budget.
      - minor
