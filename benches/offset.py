@@ -171,11 +171,7 @@ def child_cpu():
 
 
 def main():
-    try:
-        arguments, folder, header, netlist = bench_setup('offset', 'offset after power-up calibration')
-    except SimulationError as error:
-        print(error)
-        return 1
+    arguments, folder, header, netlist = bench_setup('offset', 'offset after power-up calibration')
     nominal = not os.environ.get('SIGNOFF_SEED')
     try:
         seed = int(os.environ['SIGNOFF_SEED']) if not nominal else NOMINAL_SEED

@@ -2,6 +2,7 @@ import argparse
 import os
 import re
 import subprocess
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r'^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$')
@@ -68,7 +69,8 @@ def need(values, names, run):
 
 
 def bench_setup(name, description):
-    """Command line and signoff's run environment of a command bench: (arguments, folder, header, netlist)."""
+    """Command line and signoff's run environment of a command bench: (arguments, folder, header, netlist).
+    A missing variable ends the bench with exit status 1."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument('--option', action='append', default=[],
                         help='an .option line after the deck\'s own, for convergence checks')
@@ -78,5 +80,6 @@ def bench_setup(name, description):
     try:
         paths = [os.environ[key] for key in ('SIGNOFF_DIR', 'SIGNOFF_HEADER', 'SIGNOFF_NETLIST')]
     except KeyError as missing:
-        raise SimulationError('%s: %s is not set' % (name, missing))
+        print('%s: %s is not set' % (name, missing))
+        sys.exit(1)
     return [arguments] + paths

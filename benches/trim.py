@@ -13,11 +13,7 @@ SAMPLE_FIGURES = ['uncalibrated_mv']
 
 
 def main():
-    try:
-        arguments, folder, header, netlist = bench_setup('trim', 'trim bank trip points by bisection')
-    except SimulationError as error:
-        print(error)
-        return 1
+    arguments, folder, header, netlist = bench_setup('trim', 'trim bank trip points by bisection')
 
     # a mismatch run reads only the untrimmed trip, which offset_uncalibrated judges
     nominal = not os.environ.get('SIGNOFF_SEED')
