@@ -18,7 +18,20 @@ SETTINGS = {
 }
 
 
-def header(temp, seed):
+def load_config():
+    with open(CONFIG, 'rb') as handle:
+        return tomllib.load(handle)
+
+
+def signoff_options(config):
+    """The configuration's simulator options, its variables put in."""
+    options = config['spice']['options']
+    for name, value in config.get('vars', {}).items():
+        options = options.replace('$' + name, str(value))
+    return options
+
+
+def header(temp, seed, options):
     """The sign-off header of one sample, or of the corner's nominal run for seed 'nominal'."""
     models = os.path.expandvars(MODELS)
     variant = '' if seed == 'nominal' else '_mismatch'
@@ -30,15 +43,13 @@ def header(temp, seed):
         '.lib %s/cornerCAP.lib cap_wcs%s' % (models, variant),
         '.lib %s/cornerHBT.lib hbt_wcs%s' % (models, variant),
         '.lib %s/cornerDIO.lib dio_ss' % models,
-        '.option seed=%s reltol=1e-4 gmin=1e-15 method=gear' % (1 if seed == 'nominal' else seed),
+        '.option seed=%s %s' % (1 if seed == 'nominal' else seed, options),
         '.temp %s' % temp,
         '.param vdd=1.0', '.param vddd=1.0', '.param vref=0.8', '.param vcm=0.65', ''])
 
 
-def netlists():
+def netlists(config):
     """The netlist that sign-off simulates for each cell: its extraction where the configuration names one."""
-    with open(CONFIG, 'rb') as handle:
-        config = tomllib.load(handle)
     paths = {cell: os.path.join(ROOT, config['library']['schematic'].format(cell=cell))
              for cell in config['library']['cells']}
     for cell in config.get('cell', []):
@@ -47,11 +58,11 @@ def netlists():
     return paths
 
 
-def run(bench, setting, temp, seed, out, paths):
+def run(bench, setting, temp, seed, out, paths, options):
     folder = os.path.join(out, bench, setting, 'temp_%s_%s' % (temp, seed if seed == 'nominal' else 'sample_%s' % seed))
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, 'header.spice'), 'w') as handle:
-        handle.write(header(temp, seed))
+        handle.write(header(temp, seed, options))
     with open(os.path.join(folder, 'cells.spice'), 'w') as handle:
         for cell in CELLS[bench]:
             handle.write('* %s\n' % os.path.relpath(paths[cell], ROOT))
@@ -81,13 +92,19 @@ def main():
     parser.add_argument('--out', default=os.path.join(ROOT, 'build', 'ladder'), type=os.path.abspath)
     arguments = parser.parse_args()
 
-    paths = netlists()
+    config = load_config()
+    options = signoff_options(config)
+    if '$' in options:
+        print('ladder: %s has a variable that [vars] does not set' % options)
+        return 1
+    paths = netlists(config)
     missing = [paths[cell] for cell in CELLS[arguments.bench] if not os.path.exists(paths[cell])]
     if missing:
         print('ladder: %s missing, run make all' % ', '.join(missing))
         return 1
     print('netlists: %s' % ', '.join(os.path.relpath(paths[cell], ROOT) for cell in CELLS[arguments.bench]))
-    jobs = [(arguments.bench, setting, temp, seed, arguments.out, paths)
+    print('options: %s' % options)
+    jobs = [(arguments.bench, setting, temp, seed, arguments.out, paths, options)
             for temp in arguments.temps.split(',') for seed in arguments.seeds.split(',')
             for setting in arguments.settings.split(',')]
     with ThreadPoolExecutor(arguments.j) as pool:
