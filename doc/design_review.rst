@@ -126,7 +126,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
    * - R19
      - The first cut read 263 for 256 at fast because late decisions came out wrong; replayed on the comparator alone under reltol 1e-4 with gear the trips wandered from +2.8 to +7 mV with history, non-monotonic.
      - serious (every comparator figure at fast)
-     - The sign-off options are trapezoidal integration with reltol 1e-5 and gmin 1e-15 for every bench, chosen by the convergence ladder below. The cause: the truncation limit is reltol times the larger of a node's charge and chgtol (10 fC), too loose for latch nodes that hold a few fC.
+     - The sign-off options are reltol 1e-5 and gmin 1e-15 with trapezoidal integration, chosen by the convergence ladder below; the por, trim and resolve decks keep their own gear integration and the offset deck its gmin of 1e-12, all under reltol 1e-5. The cause: the truncation limit is reltol times the larger of a node's charge and chgtol (10 fC), too loose for latch nodes that hold a few fC.
      - the ladder below; make converge reruns the replay deck under both settings
      - fixed in the options; no history effect remains under converged settings (replay deck, ladder below)
    * - P1
@@ -200,7 +200,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
 Convergence ladder
 ------------------
 
-Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-5, gmin=1e-15, the deck's own step ceiling) and under tightened ones (T: reltol=1e-6 and a quarter of the step ceiling). A deck counts as converged when its codes, trim code and offset are the same under both. Every run below is a single run outside CI; "schematic" runs were made before the comparator was drawn.
+Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-5, gmin=1e-15, the deck's own step ceiling, and the deck's own method or gmin where it sets one) and under tightened ones (T: reltol=1e-6 and a quarter of the step ceiling). A deck counts as converged when its codes, trim code and offset are the same under both. Every run below is a single run outside CI; "schematic" runs were made before the comparator was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -226,11 +226,15 @@ Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-
      - A; T
      - the same trim code and search code in all six pairs; nominal shift response 0.5 mV and spread ratio 1.00 under both
      - T 1.6 to 1.9 times the CPU of A
+   * - trim, slow, 0 C and 70 C, samples 14, 19 and nominal (extraction; python3 benches/ladder.py trim --seeds 14,19,nominal, 2026-12-20 21:40)
+     - A, here the deck's own gear with trtol=1; T
+     - the same figures in all six pairs: untrimmed trip -5.66, +1.09 and -0.41 mV at 0 C and -6.59, +0.97 and -0.59 mV at 70 C; nominal range +32.34/-32.47 mV, step 1.029 mV, cal shift 0.425 steps at 0 C and +-38.53 mV, 1.223 mV, 0.511 steps at 70 C
+     - T 1.7 to 2.9 times the CPU of A
    * - power, tt
      - A; T
      - 0.5996 uW under A (VDDA 0.4192, VREF 0.1804, VCM -0.0460 uW) and 0.5992 uW under T (0.4188, 0.1804, -0.0460 uW)
      - A 1040 s of analysis, T 2151 s
    * - por, crossed corners
-     - reltol 1e-4 with gear; A
-     - two of 48 runs stopped with a time step too small at the Schmitt snap under the first; both ran to their ends under A
+     - reltol 1e-4 and 1e-5, both with the deck's own gear integration
+     - two of 48 runs stopped with a time step too small at the Schmitt snap under the first; both ran to their ends under the second
      - about 2 times the CPU

@@ -24,7 +24,7 @@ The plot is drawn by doc/plot_layout.py from build/layout/comparator.gds (make l
 
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone with an empty HOME, started 2026-12-20 19:48 UTC on this machine's 8 cores (`signoff run signoff/hublume.toml`, verdict SIGNOFF OPEN; `signoff run signoff/comparator.toml`, SIGNOFF PASS). Every bench that holds the comparator simulated its merged extraction; the other blocks were simulated from their schematics with estimated wire loads, and nothing comes from a model yet. "Worst" is the value furthest from the limit over the corners the row names (tt: 1.2 V 27 C; slow: ss 1.0 V 0 C; fast: ff 1.3 V 70 C) and over its ramps, temperatures and samples. Every deck runs under the sign-off options: trapezoidal integration, reltol 1e-5 and gmin 1e-15 (doc/design_review.rst, R19 and the convergence ladder).
+All figures below are from one run of `.ci/run` on a clean clone with an empty HOME, started 2026-12-20 19:48 UTC on this machine's 8 cores (`signoff run signoff/hublume.toml`, verdict SIGNOFF OPEN; `signoff run signoff/comparator.toml`, SIGNOFF PASS). Every bench that holds the comparator simulated its merged extraction; the other blocks were simulated from their schematics with estimated wire loads, and nothing comes from a model yet. "Worst" is the value furthest from the limit over the corners the row names (tt: 1.2 V 27 C; slow: ss 1.0 V 0 C; fast: ff 1.3 V 70 C) and over its ramps, temperatures and samples. Every deck runs under the sign-off options, reltol 1e-5 and gmin 1e-15 with trapezoidal integration (doc/design_review.rst, R19 and the convergence ladder), except where a deck sets its own: the por, trim and resolve decks keep gear integration (trim and resolve with trtol=1), and the offset deck sets gmin back to 1e-12, because it holds one MIM capacitor and not the CDAC's 1024.
 
 | row | limit | worst | corners | state |
 |---|---|---|---|---|

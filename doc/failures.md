@@ -18,7 +18,7 @@ With an adc_bridge of in_low = 0.3 V and in_high = 0.9 V, the bridge gives an un
 ivlng carries at most 32 bits in one port, and ngspice hung at the first output change of a 34-bit vector. The d_cosim wrapper declares the code (10 bits) as a port of its own ahead of the other 24 outputs, which d_cosim then reads as one vector.
 
 ## Comparator decisions set by the solver
-Early comparator runs gave decisions that moved with the simulator's time step. The comparator benches run with `method=gear` and a step ceiling of 1 ns or less through the decision, and the sign-off options carry `method=gear` for every bench. That was not enough at the fast corner (see Wrong late decisions at the fast corner): the options are now `method=trap` with reltol 1e-5.
+Early comparator runs gave decisions that moved with the simulator's time step. The comparator benches run with `method=gear` and a step ceiling of 1 ns or less through the decision, and the sign-off options carry `method=gear` for every bench. That was not enough at the fast corner (see Wrong late decisions at the fast corner): the options are now `method=trap` with reltol 1e-5, and the decks of the comparator alone keep `method=gear` with trtol=1 in their own options.
 
 ## Latch mismatch at 70 C outweighed the first stage
 With the latch's always-on feed device (M10) at a quarter of its present current, the latch's own mismatch, referred to the input at 70 C, outweighed the first stage's. M10 is now 0.3 um by 2 um, about 2.4 uA at ss 0 C.
@@ -45,7 +45,7 @@ The startup bench took the first rising crossing of RST_N over half of VDDA as t
 The offset deck's seeded noise source changed its value 250 ns after each clock edge, which is inside the comparator's evaluation (CLKC high from the falling edge of CLK), while its comment said it changed during precharge. Its delay is now 750 ns, so each value is held from one precharge to the next and each decision sees one draw.
 
 ## Wrong late decisions at the fast corner
-At ff, 1.3 V, 70 C the photodiode deck read the 1 nA pixel (0.2 V) as 263. Its waveforms show the top plate 3.2, 4.7 and 5.4 mV above VCM at three late decisions that kept their bits, while a decision at 6.2 mV dropped its bit; the first stage's DIP fell about 4 ns ahead of DIN in each of them, so the second stage and output latch decided against the first stage. The same decisions moved with the simulator's step ceiling. The cause was the solver: ngspice limits its truncation error to reltol times the larger of a node's charge and chgtol (10 fC), which under reltol 1e-4 is too loose for latch nodes that hold a few fC. Replayed on the comparator alone, a tighter chgtol alone removed the wrong decisions. The sign-off options are now trapezoidal integration with reltol 1e-5 for every bench; the deck then reads 255 and 511 at fast, the same with reltol 1e-6 and a quarter of the step ceiling (doc/design_review.rst, R19 and the convergence ladder).
+At ff, 1.3 V, 70 C the photodiode deck read the 1 nA pixel (0.2 V) as 263. Its waveforms show the top plate 3.2, 4.7 and 5.4 mV above VCM at three late decisions that kept their bits, while a decision at 6.2 mV dropped its bit; the first stage's DIP fell about 4 ns ahead of DIN in each of them, so the second stage and output latch decided against the first stage. The same decisions moved with the simulator's step ceiling. The cause was the solver: ngspice limits its truncation error to reltol times the larger of a node's charge and chgtol (10 fC), which under reltol 1e-4 is too loose for latch nodes that hold a few fC. Replayed on the comparator alone, a tighter chgtol alone removed the wrong decisions. The sign-off options are now reltol 1e-5 for every bench, with trapezoidal integration wherever a deck does not set gear itself; the deck then reads 255 and 511 at fast, the same with reltol 1e-6 and a quarter of the step ceiling (doc/design_review.rst, R19 and the convergence ladder).
 
 ## A new frame timing stopped the photodiode deck
 Moving the converter's power-up from 130 us to 122 us in the photodiode deck, with a column that skipped the parked frame, made the typical and slow runs stop with "timestep too small" at a comparator decision, although nothing in the circuit changed. With `abstol=1e-14` the typical and fast runs reached their ends, but the slow run had used 36 CPU-minutes and not finished when it was stopped. The deck went back to a power-up at 130 us with the parked frame, which ran to its end at all three corners without the option; the offset deck and the comparator decks keep `abstol=1e-14`.
