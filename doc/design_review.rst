@@ -222,6 +222,14 @@ Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-
      - A; T
      - first code of 0.4 V 512, 512, 511, trim code 31, 31, 32, 56 clocks, the same under both at both ramps
      - A about 58 core-minutes a pass
+   * - photodiode, tt, slow, fast (extraction, after P8; A is the clean-clone sign-off run of 2026-12-20 19:48, T a single run of 21:33)
+     - A; T
+     - dark, bright, 1 nA and 2 nA codes 0, 1023, 256, 512 at tt and slow and 2, 1023, 257, 513 at fast under both
+     - A 1059 to 1165 s of analysis; T 2049 to 2302 s
+   * - startup, tt, slow, fast, 10 us ramp (extraction, after P8; same two runs)
+     - A; T
+     - first code of 0.4 V 512, 512, 513, trim code 31, 56 clocks under both, and the release voltage within 0.03 mV; VX - VCM when the top switch opens within 0.0013 mV under both
+     - A 484 to 516 s of analysis; T 635 to 674 s
    * - offset, slow, 0 C and 70 C, samples 14, 19 and nominal (schematic; make ladder)
      - A; T
      - the same trim code and search code in all six pairs; nominal shift response 0.5 mV and spread ratio 1.00 under both
