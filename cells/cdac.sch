@@ -4,108 +4,122 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=TOP}
-C {devices/iopin.sym} -400 -80 0 0 {name=p2 lab=B10}
-C {devices/iopin.sym} -400 -60 0 0 {name=p3 lab=B9}
-C {devices/iopin.sym} -400 -40 0 0 {name=p4 lab=B8}
-C {devices/iopin.sym} -400 -20 0 0 {name=p5 lab=B7}
-C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=B6}
-C {devices/iopin.sym} -400 20 0 0 {name=p7 lab=B5}
-C {devices/iopin.sym} -400 40 0 0 {name=p8 lab=B4}
-C {devices/iopin.sym} -400 60 0 0 {name=p9 lab=B3}
-C {devices/iopin.sym} -400 80 0 0 {name=p10 lab=B2}
-C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=B1}
-C {devices/iopin.sym} -400 120 0 0 {name=p12 lab=B0}
-C {devices/iopin.sym} -400 140 0 0 {name=p13 lab=VSS}
+C {devices/iopin.sym} 2480 -100 0 0 {name=p1 lab=TOP}
+C {devices/iopin.sym} -400 140 0 1 {name=p2 lab=B10}
+C {devices/iopin.sym} -400 180 0 1 {name=p3 lab=B9}
+C {devices/iopin.sym} -400 220 0 1 {name=p4 lab=B8}
+C {devices/iopin.sym} -400 260 0 1 {name=p5 lab=B7}
+C {devices/iopin.sym} -400 300 0 1 {name=p6 lab=B6}
+C {devices/iopin.sym} -400 340 0 1 {name=p7 lab=B5}
+C {devices/iopin.sym} -400 380 0 1 {name=p8 lab=B4}
+C {devices/iopin.sym} -400 420 0 1 {name=p9 lab=B3}
+C {devices/iopin.sym} -400 460 0 1 {name=p10 lab=B2}
+C {devices/iopin.sym} -400 500 0 1 {name=p11 lab=B1}
+C {devices/iopin.sym} -400 540 0 1 {name=p12 lab=B0}
+C {devices/iopin.sym} -400 600 0 1 {name=p13 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C10[511:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l14 lab=TOP}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l15 lab=B10}
-T {512 units; each its own instance so that each draws its own mismatch} 30 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 150 0 0 {name=CW10 model=cparasitic C=60f spiceprefix=X}
-C {devices/lab_pin.sym} 0 120 0 1 {name=l16 lab=B10}
-C {devices/lab_pin.sym} 0 180 0 1 {name=l17 lab=VSS}
-T {bottom plate route, estimate} 30 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C9[255:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 160 -30 0 1 {name=l18 lab=TOP}
-C {devices/lab_pin.sym} 160 30 0 1 {name=l19 lab=B9}
-T {256 units} 190 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 160 150 0 0 {name=CW9 model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 160 120 0 1 {name=l20 lab=B9}
-C {devices/lab_pin.sym} 160 180 0 1 {name=l21 lab=VSS}
-T {bottom plate route, estimate} 190 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C8[127:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l22 lab=TOP}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l23 lab=B8}
-T {128 units} 350 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 150 0 0 {name=CW8 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 320 120 0 1 {name=l24 lab=B8}
-C {devices/lab_pin.sym} 320 180 0 1 {name=l25 lab=VSS}
-T {bottom plate route, estimate} 350 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C7[63:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -30 0 1 {name=l26 lab=TOP}
-C {devices/lab_pin.sym} 480 30 0 1 {name=l27 lab=B7}
-T {64 units} 510 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 150 0 0 {name=CW7 model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 480 120 0 1 {name=l28 lab=B7}
-C {devices/lab_pin.sym} 480 180 0 1 {name=l29 lab=VSS}
-T {bottom plate route, estimate} 510 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C6[31:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -30 0 1 {name=l30 lab=TOP}
-C {devices/lab_pin.sym} 640 30 0 1 {name=l31 lab=B6}
-T {32 units} 670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 150 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 640 120 0 1 {name=l32 lab=B6}
-C {devices/lab_pin.sym} 640 180 0 1 {name=l33 lab=VSS}
-T {bottom plate route, estimate} 670 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C5[15:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l34 lab=TOP}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l35 lab=B5}
-T {16 units} 830 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 150 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 800 120 0 1 {name=l36 lab=B5}
-C {devices/lab_pin.sym} 800 180 0 1 {name=l37 lab=VSS}
-T {bottom plate route, estimate} 830 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C4[7:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -30 0 1 {name=l38 lab=TOP}
-C {devices/lab_pin.sym} 960 30 0 1 {name=l39 lab=B4}
-T {8 units} 990 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 150 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 960 120 0 1 {name=l40 lab=B4}
-C {devices/lab_pin.sym} 960 180 0 1 {name=l41 lab=VSS}
-T {bottom plate route, estimate} 990 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=C3[3:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -30 0 1 {name=l42 lab=TOP}
-C {devices/lab_pin.sym} 1120 30 0 1 {name=l43 lab=B3}
-T {4 units} 1150 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1120 150 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1120 120 0 1 {name=l44 lab=B3}
-C {devices/lab_pin.sym} 1120 180 0 1 {name=l45 lab=VSS}
-T {bottom plate route, estimate} 1150 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=C2[1:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=l46 lab=TOP}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=l47 lab=B2}
-T {2 units} 1310 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 150 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1280 120 0 1 {name=l48 lab=B2}
-C {devices/lab_pin.sym} 1280 180 0 1 {name=l49 lab=VSS}
-T {bottom plate route, estimate} 1310 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=C1 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 -30 0 1 {name=l50 lab=TOP}
-C {devices/lab_pin.sym} 1440 30 0 1 {name=l51 lab=B1}
-T {one unit} 1470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 150 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 120 0 1 {name=l52 lab=B1}
-C {devices/lab_pin.sym} 1440 180 0 1 {name=l53 lab=VSS}
-T {bottom plate route, estimate} 1470 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C0 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -30 0 1 {name=l54 lab=TOP}
-C {devices/lab_pin.sym} 1600 30 0 1 {name=l55 lab=B0}
-T {dummy unit, held at vss in conversion} 1630 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 150 0 0 {name=CW0 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 120 0 1 {name=l56 lab=B0}
-C {devices/lab_pin.sym} 1600 180 0 1 {name=l57 lab=VSS}
-T {bottom plate route, estimate} 1630 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -150 150 0 0 {name=CWT model=cparasitic C=150f spiceprefix=X}
-C {devices/lab_pin.sym} -150 120 0 1 {name=l58 lab=TOP}
-C {devices/lab_pin.sym} -150 180 0 1 {name=l59 lab=VSS}
-T {top plate route over the array, estimate} -120 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 60 70 0 0 {name=CW10 model=cparasitic C=60f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=C9[255:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 280 70 0 0 {name=CW9 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 0 0 0 {name=C8[127:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 70 0 0 {name=CW8 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 0 0 0 {name=C7[63:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 720 70 0 0 {name=CW7 model=cparasitic C=8f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 0 0 0 {name=C6[31:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 940 70 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=C5[15:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1160 70 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1320 0 0 0 {name=C4[7:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1380 70 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1540 0 0 0 {name=C3[3:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1600 70 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 0 0 0 {name=C2[1:0] model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1820 70 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=C1 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2040 70 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=C0 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2260 70 0 0 {name=CW0 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -150 0 0 0 {name=CWT model=cparasitic C=150f spiceprefix=X}
+N -150 -100 2480 -100 {}
+N 0 -30 0 -100 {}
+N 0 30 0 140 {}
+N 0 140 -400 140 {}
+N 0 40 60 40 {}
+N 220 -30 220 -100 {}
+N 220 30 220 180 {}
+N 220 180 -400 180 {}
+N 220 40 280 40 {}
+N 440 -30 440 -100 {}
+N 440 30 440 220 {}
+N 440 220 -400 220 {}
+N 440 40 500 40 {}
+N 660 -30 660 -100 {}
+N 660 30 660 260 {}
+N 660 260 -400 260 {}
+N 660 40 720 40 {}
+N 880 -30 880 -100 {}
+N 880 30 880 300 {}
+N 880 300 -400 300 {}
+N 880 40 940 40 {}
+N 1100 -30 1100 -100 {}
+N 1100 30 1100 340 {}
+N 1100 340 -400 340 {}
+N 1100 40 1160 40 {}
+N 1320 -30 1320 -100 {}
+N 1320 30 1320 380 {}
+N 1320 380 -400 380 {}
+N 1320 40 1380 40 {}
+N 1540 -30 1540 -100 {}
+N 1540 30 1540 420 {}
+N 1540 420 -400 420 {}
+N 1540 40 1600 40 {}
+N 1760 -30 1760 -100 {}
+N 1760 30 1760 460 {}
+N 1760 460 -400 460 {}
+N 1760 40 1820 40 {}
+N 1980 -30 1980 -100 {}
+N 1980 30 1980 500 {}
+N 1980 500 -400 500 {}
+N 1980 40 2040 40 {}
+N 2200 -30 2200 -100 {}
+N 2200 30 2200 540 {}
+N 2200 540 -400 540 {}
+N 2200 40 2260 40 {}
+N -150 -30 -150 -100 {}
+N -400 600 -340 600 {}
+C {devices/lab_pin.sym} 60 100 0 1 {name=l1 lab=VSS}
+C {devices/lab_pin.sym} 280 100 0 1 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} 500 100 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 720 100 0 1 {name=l4 lab=VSS}
+C {devices/lab_pin.sym} 940 100 0 1 {name=l5 lab=VSS}
+C {devices/lab_pin.sym} 1160 100 0 1 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 1380 100 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 1600 100 0 1 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l9 lab=VSS}
+C {devices/lab_pin.sym} 2040 100 0 1 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 2260 100 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} -150 30 0 1 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} -340 600 0 1 {name=l13 lab=VSS}
+T {512 units; each its own instance so that each draws its own mismatch} -150 -190 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 65 112 0 0 0.2 0.2 {}
+T {256 units} 200 -150 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 285 112 0 0 0.2 0.2 {}
+T {128 units} 420 -150 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 505 112 0 0 0.2 0.2 {}
+T {64 units} 640 -150 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 725 112 0 0 0.2 0.2 {}
+T {32 units} 860 -150 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 945 112 0 0 0.2 0.2 {}
+T {16 units} 1080 -150 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 1165 112 0 0 0.2 0.2 {}
+T {8 units} 1300 -150 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 1385 112 0 0 0.2 0.2 {}
+T {4 units} 1520 -150 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 1605 112 0 0 0.2 0.2 {}
+T {2 units} 1740 -150 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 1825 112 0 0 0.2 0.2 {}
+T {one unit} 1960 -150 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 2045 112 0 0 0.2 0.2 {}
+T {dummy unit, held at vss in conversion} 2180 -150 0 0 0.2 0.2 {}
+T {bottom plate route, estimate} 2265 112 0 0 0.2 0.2 {}
+T {top plate route over the array, estimate} -330 50 0 0 0.2 0.2 {}
