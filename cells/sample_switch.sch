@@ -44,6 +44,6 @@ C {devices/lab_wire.sym} -200 0 0 0 {name=l1 lab=ENB}
 C {devices/lab_pin.sym} 100 -100 1 0 {name=l2 lab=VDDA}
 C {devices/lab_pin.sym} 100 100 3 0 {name=l3 lab=VSS}
 T {gate inverter} -170 -110 0 0 0.2 0.2 {}
-T {wire estimate} -150 50 0 0 0.2 0.2 {}
+T {wire estimate} -160 105 0 0 0.2 0.2 {}
 T {twice the nmos width for equal strength} 170 -150 0 0 0.2 0.2 {}
 T {0.5 um: no dead band at mid input at ss 1.0 V 0 C} 170 140 0 0 0.2 0.2 {}
