@@ -192,7 +192,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
    * - P11
      - Near its trip the detector's output falls by only tens of mV a microsecond at slow-PMOS cold corners (a fraction of a nA into about 8 fF on DET), so on fast ramps to 1.3 V the reset releases 1 to 10 us after the supply has passed the trip: 1.225 V at ss, 1.3 V, 0 C on a 10 us ramp. The locked corners test slow only at 1.0 V, where the supply stops below the late release.
      - serious (por_release outside the locked corners)
-     - none yet. Removing the coupling capacitor XM23 from DET brought sf, 1.3 V, 0 C to 1.005 V but widened the low-supply pulse to 0.60 to 0.88 V; doubling every detector and mirror device made it 1.190 V, because the ladder's taps carry the larger gates late on a fast ramp (doc/failures.md). The detector needs more current, or less capacitance on DET, with its ladder rebalanced
+     - none yet. Removing the coupling capacitor XM23 from DET brought sf, 1.3 V, 0 C to 1.005 V but widened the low-supply pulse to 0.60 to 0.88 V; doubling every detector and mirror device made it 1.190 V, because the ladder's taps carry the larger gates late on a fast ramp; DET's own devices four times wider with the mirrors unchanged moved the trip to 1.076 V at ss, 0 C and released RST_N at 0.60 to 0.74 V on the 10 us ramp (doc/failures.md). After three attempts the detector needs a new topology, whose trip and delay are not set by the same nA currents
      - make crossed-por at ss_1v3_cold and sf_1v3_hot
      - open, on the pending list (crossed-por-release)
 

@@ -78,4 +78,4 @@ With the trim unit at 0.48 um, all four mismatch samples of the trim deck at ff,
 The replay deck's operating point failed at slow under reltol 1e-5, with the NOR output latch and the floating top plate both free. The deck now starts from rest with the latch low (`.ic v(out)=0` and `uic`), as the offset bench does.
 
 ## Power-on reset released late on fast ramps at slow, cold corners
-At the crossed corners the reset released at 1.068 V at sf, 1.3 V, 0 C and at 1.225 V at ss, 1.3 V, 0 C on a 10 us ramp, against at most 1.0 V; the trip on a 1 ms ramp is 0.90 V at both. The result is the same under reltol 1e-4, 1e-5 and 1e-6 with a quarter of the step ceiling, with gear and with trap. The waveforms show DET peaking near 0.7 V as the supply passes the trip and then falling at about 0.02 V/us at ss, 1.3 V, 0 C on the 100 us ramp: the detector's difference current near its trip is a fraction of a nA into about 8 fF, half of which is the coupling capacitor XM23. At sf, 0 C the same detector also lets RST_N pulse high for about 0.4 us near 0.61 V, before the mirror's pull-up on DET has any current. Two changes were tried at sf, 1.3 V, 0 C on the 10 us ramp. Without XM23 the release came at 1.005 V, but RST_N stayed high from 0.60 V to 0.88 V. With every detector and mirror device doubled (the two stacks, XM18, XM19, XM31 and the PMOS mirrors) the release came at 1.190 V: the larger gates on the ladder's taps T1 and T2 lag a fast ramp. Not fixed; the case is kept in sweeps/crossed.toml (ss_1v3_cold) and stands on the pending list.
+At the crossed corners the reset released at 1.068 V at sf, 1.3 V, 0 C and at 1.225 V at ss, 1.3 V, 0 C on a 10 us ramp, against at most 1.0 V; the trip on a 1 ms ramp is 0.90 V at both. The result is the same under reltol 1e-4, 1e-5 and 1e-6 with a quarter of the step ceiling, with gear and with trap. The waveforms show DET peaking near 0.7 V as the supply passes the trip and then falling at about 0.02 V/us at ss, 1.3 V, 0 C on the 100 us ramp: the detector's difference current near its trip is a fraction of a nA into about 8 fF, half of which is the coupling capacitor XM23. At sf, 0 C the same detector also lets RST_N pulse high for about 0.4 us near 0.61 V, before the mirror's pull-up on DET has any current. Two changes were tried at sf, 1.3 V, 0 C on the 10 us ramp. Without XM23 the release came at 1.005 V, but RST_N stayed high from 0.60 V to 0.88 V. With every detector and mirror device doubled (the two stacks, XM18, XM19, XM31 and the PMOS mirrors) the release came at 1.190 V: the larger gates on the ladder's taps T1 and T2 lag a fast ramp. A third change left the reference mirrors and the taps' loads alone and made DET's own devices four times wider (both stacks, the pull-up XM22 and the reset-time pull-up XM34 and XM35, with XM30), so that DET's current grows and its capacitance does not. It moved the trip instead of the delay: on the 1 ms ramp the trip rose to 1.076 V at ss, 0 C, and on the 10 us ramp RST_N released at 0.60 to 0.74 V at sf, ss and tt, 0 C, before the detector had settled (por netlist run alone at the 24 locked and crossed cases of the 10 us ramp, 2026-12-20). Scaling every detector device including the mirrors by four gave trips up to 1.035 V and repeated pulses on RST_N. The delay and the trip are set by the same nA currents, so the detector needs a new topology rather than new sizes. Not fixed; the case is kept in sweeps/crossed.toml (ss_1v3_cold) and stands on the pending list.
