@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-
 CELLS := sample_switch top_switch cdac cdac_driver comparator por
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout photodiode converge crossed crossed-por crossed-comparator crossed-startup ladder test check clean
+.PHONY: all cells rtl layout photodiode converge crossed crossed-por crossed-comparator crossed-startup ladder model-sweep test check clean
 
 all: cells rtl layout
 
@@ -80,6 +80,13 @@ ladder: all
 	$(PYTHON) benches/ladder.py trim --seeds $(LADDER_SEEDS)
 
 LADDER_SEEDS ?= 14,19
+
+# the linearity bench with 300 seeds at each corner, about 900 runs of half a core-minute; outside CI
+MODEL_SEEDS ?= 300
+
+model-sweep: all
+	signoff sim signoff/hublume.toml linearity --corner tt,slow,fast --samples $(MODEL_SEEDS) -j 3 \
+	  --out build/model-sweep > build/model-sweep.txt 2>&1; status=$$?; cat build/model-sweep.txt; exit $$status
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

@@ -1,0 +1,58 @@
+import os
+import resource
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, linearity
+from model import SimulationError, measure_parameters, transition_levels
+from spicerun import bench_setup
+
+DNL_LIMIT = 0.6
+RESOLUTION_LSB = 0.004
+
+
+def child_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def main():
+    arguments, folder, header, netlist = bench_setup('linearity', 'dnl and inl of the real-number model')
+
+    # with noise off, the comparator's offset and trim move every transition alike, so the
+    # linearity needs the core's weights alone
+    try:
+        parameters, values = measure_parameters(folder, header, netlist, parts=('weights',),
+                                                options=arguments.option,
+                                                ceiling_divider=arguments.ceiling_divider)
+        for name, value in values.items():
+            print('%s = %.6g' % (name, value))
+        parameters_cpu = child_cpu()
+        print('cpu_parameters_s = %.1f' % parameters_cpu)
+
+        levels, trim = transition_levels(folder, parameters, RESOLUTION_LSB)
+        result = linearity(levels)
+    except (SimulationError, MeasureError) as error:
+        print('linearity: %s' % error)
+        return 1
+
+    with open(os.path.join(folder, 'transition_levels.txt'), 'w') as handle:
+        handle.write(''.join('%d %.9e\n' % (code, level) for code, level in enumerate(levels, start=1)))
+
+    worst = abs(result['dnl_max'])
+    print('figures from the real-number model with this run\'s measured weights, noise off, '
+          'levels searched to %.3f LSB' % RESOLUTION_LSB)
+    print('trim_code = %d' % trim)
+    print('lsb_uv = %.6g' % (1e6 * result['lsb']))
+    print('dnl_worst_code = %d' % result['dnl_code'])
+    print('dnl_worst_lsb = %.4f' % result['dnl_max'])
+    print('inl_worst_code = %d' % result['inl_code'])
+    print('inl_max_lsb = %.4f' % abs(result['inl_max']))
+    print('missing_codes = %d' % len(result['missing']))
+    print('dnl_max_lsb = %.4f' % worst)
+    print('dnl_ok = %d' % (1 if worst <= DNL_LIMIT and not result['missing'] else 0))
+    print('cpu_model_s = %.1f' % (child_cpu() - parameters_cpu))
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

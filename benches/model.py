@@ -1,0 +1,161 @@
+"""Parameter run of the analog core and conversions on the real-number model with the controller."""
+import os
+import subprocess
+
+from spicerun import ROOT, SimulationError, compose, need, simulate
+
+WEIGHTS_DECK = os.path.join(ROOT, 'benches', 'model_weights.sp')
+NOISE_DECK = os.path.join(ROOT, 'benches', 'noise.sp')
+TRIM_DECK = os.path.join(ROOT, 'benches', 'model_trim.sp')
+SOURCES = [os.path.join(ROOT, 'model', 'convert_tb.sv'), os.path.join(ROOT, 'model', 'hublume_core_model.sv'),
+           os.path.join(ROOT, 'rtl', 'hublume_ctrl.sv')]
+
+WEIGHTS_CEILING = 50e-9
+TRIM_CEILING = 1e-9
+BITS = 10
+FULL_CODE = 2 ** BITS - 1
+WEIGHTS = ['weight_d%d' % bit for bit in range(BITS)]
+PARTS = ('weights', 'noise', 'trim')
+
+
+def measure_parameters(folder, header, netlist, parts=PARTS, options=(), ceiling_divider=1.0):
+    """Simulates the core's netlists and writes the model's parameters to folder/model_parameters.txt,
+    one 'name = number' line each. Returns the file's path and the values.
+
+    parts: 'weights' (weights, tau and the top plate's capacitance, from the core), 'noise' (the
+    comparator's .noise estimate, which needs sg13g2_buf_2 in the bench's cells) and 'trim' (the
+    untrimmed offset, trim step and cal shift of a comparator). Parameters left out keep the model's
+    ideal values. Raises SimulationError when a run fails or prints no number."""
+    unknown = set(parts) - set(PARTS)
+    if unknown or not parts:
+        raise SimulationError('unknown parts of a parameter run: %s' % ', '.join(sorted(unknown)) if unknown
+                              else 'a parameter run needs at least one part')
+    extra = ['.option %s' % text for text in options]
+    values = {}
+
+    if 'weights' in parts:
+        params = {'step_ceiling': '%.6g' % (WEIGHTS_CEILING / ceiling_divider)}
+        result = simulate(compose(WEIGHTS_DECK, params, header, netlist, extra), 'model_weights', folder)
+        names = WEIGHTS + ['weight_total', 'tau_ns', 'top_capacitance_pf']
+        values.update(zip(names, need(result, names, 'model_weights')))
+        check_weights(values)
+        try:
+            values['temperature_c'] = float(os.environ['SIGNOFF_TEMP'])
+        except (KeyError, ValueError):
+            raise SimulationError('SIGNOFF_TEMP does not give the temperature for kT/C')
+
+    if 'noise' in parts:
+        result = simulate(compose(NOISE_DECK, {}, header, netlist, extra), 'model_noise', folder)
+        noise, = need(result, ['input_uv_rms'], 'model_noise')
+        if not noise > 0:
+            raise SimulationError('the .noise run gave %g uV rms' % noise)
+        values['noise_uv_rms'] = noise
+
+    if 'trim' in parts:
+        params = {'step_ceiling': '%.6g' % (TRIM_CEILING / ceiling_divider)}
+        result = simulate(compose(TRIM_DECK, params, header, netlist, extra), 'model_trim', folder)
+        offset, step, shift = need(result, ['offset_mv', 'trim_step_mv', 'cal_shift_mv'], 'model_trim')
+        if not step > 0:
+            raise SimulationError('the trim step reads %g mV' % step)
+        values.update(offset_v=offset * 1e-3, trim_step_mv=step, cal_shift_mv=shift)
+
+    path = os.path.join(folder, 'model_parameters.txt')
+    with open(path, 'w') as handle:
+        for name, value in values.items():
+            handle.write('%s = %.9g\n' % (name, value))
+    return path, values
+
+
+def check_weights(values):
+    for bit in range(BITS):
+        if not values['weight_d%d' % bit] > 0:
+            raise SimulationError('weight_d%d reads %g' % (bit, values['weight_d%d' % bit]))
+
+
+def compile_model(folder):
+    """Compiles the testbench, the model and the controller into folder/convert_tb.vvp."""
+    target = os.path.join(folder, 'convert_tb.vvp')
+    result = subprocess.run(['iverilog', '-g2012', '-Wall', '-s', 'convert_tb', '-o', target] + SOURCES,
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, 'iverilog.log'), 'w') as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or not os.path.exists(target):
+        raise SimulationError('iverilog failed on the model, see %s' % os.path.join(folder, 'iverilog.log'))
+    return target
+
+
+def run_model(folder, parameters, mode, arguments, name, noise=False, seed=1, supplies=None):
+    """Runs the compiled testbench in one mode and returns the lines that it wrote."""
+    program = os.path.join(folder, 'convert_tb.vvp')
+    if not os.path.exists(program):
+        compile_model(folder)
+    output = os.path.join(folder, name + '.txt')
+    supplies = supplies or corner_supplies()
+    command = ['vvp', '-n', program, '+mode=%s' % mode, '+out=%s' % output, '+params=%s' % parameters,
+               '+noise=%d' % (1 if noise else 0), '+seed=%d' % seed,
+               '+vref=%.6g' % supplies['vref'], '+vcm=%.6g' % supplies['vcm'], '+vdda=%.6g' % supplies['vdda']]
+    command += ['+%s=%s' % item for item in arguments.items()]
+    log = os.path.join(folder, name + '.log')
+    with open(log, 'w') as handle:
+        status = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    if status != 0 or 'FATAL' in text.upper() or not os.path.exists(output):
+        raise SimulationError('the model run %s failed, see %s' % (name, log))
+    with open(output) as handle:
+        lines = handle.read().splitlines()
+    if not lines or not lines[-1].startswith('trim '):
+        raise SimulationError('the model run %s stopped before its end, see %s' % (name, output))
+    return lines[:-1], int(lines[-1].split()[1])
+
+
+def corner_supplies():
+    try:
+        return {'vref': float(os.environ['SIGNOFF_VREF']), 'vcm': float(os.environ['SIGNOFF_VCM']),
+                'vdda': float(os.environ['SIGNOFF_VDD'])}
+    except (KeyError, ValueError) as error:
+        raise SimulationError('the corner does not give vref, vcm and vdd (%s)' % error)
+
+
+def convert(folder, parameters, voltages, noise=False, seed=1, name='model_codes'):
+    """Codes of a list of dc inputs (volts), one conversion each, by the controller and the model.
+    Returns the codes and the trim code that calibration found."""
+    if not voltages:
+        raise SimulationError('no input to convert')
+    inputs = os.path.join(folder, name + '_inputs.txt')
+    with open(inputs, 'w') as handle:
+        handle.write(''.join('%.9e\n' % value for value in voltages))
+    lines, trim = run_model(folder, parameters, 'list', {'inputs': inputs}, name, noise, seed)
+    codes = [int(line.split()[1]) for line in lines]
+    if len(codes) != len(voltages):
+        raise SimulationError('%d codes for %d inputs' % (len(codes), len(voltages)))
+    return codes, trim
+
+
+def transition_levels(folder, parameters, resolution_lsb=0.004, name='model_levels'):
+    """Transition levels (volts) of codes 1 to 1023, noise off, each searched by bisection to
+    resolution_lsb of an ideal LSB. Returns the levels and the trim code."""
+    vref = corner_supplies()['vref']
+    lines, trim = run_model(folder, parameters, 'levels',
+                            {'resolution': '%.6g' % (resolution_lsb * vref / (FULL_CODE + 1))}, name)
+    levels = []
+    for expected, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != 2 or int(fields[0]) != expected:
+            raise SimulationError('%s: line %d reads %r' % (name, expected, line))
+        levels.append(float(fields[1]))
+    if len(levels) != FULL_CODE:
+        raise SimulationError('%s holds %d levels, not %d' % (name, len(levels), FULL_CODE))
+    return levels, trim
+
+
+def sine_codes(folder, parameters, samples, cycles, amplitude, middle, noise=True, seed=1, name='model_sine'):
+    """Codes of a coherent sine, cycles periods in samples conversions at 62.5 kS/s."""
+    rate = 1e6 / 16
+    lines, trim = run_model(folder, parameters, 'sine',
+                            {'samples': samples, 'amplitude': '%.9g' % amplitude, 'middle': '%.9g' % middle,
+                             'frequency': '%.12g' % (rate * cycles / samples)}, name, noise, seed)
+    codes = [int(line) for line in lines]
+    if len(codes) != samples:
+        raise SimulationError('%s holds %d codes, not %d' % (name, len(codes), samples))
+    return codes, trim
