@@ -1,18 +1,13 @@
 import os
-import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, linearity
-from model import SimulationError, measure_parameters, transition_levels
+from model import SimulationError, ceiling_divider, child_cpu, measure_parameters, transition_levels
 from spicerun import bench_setup
 
 DNL_LIMIT = 0.6
 RESOLUTION_LSB = 0.004
-
-
-def child_cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def main():
@@ -23,7 +18,7 @@ def main():
     try:
         parameters, values = measure_parameters(folder, header, netlist, parts=('weights',),
                                                 options=arguments.option,
-                                                ceiling_divider=arguments.ceiling_divider)
+                                                ceiling_divider=ceiling_divider(arguments))
         for name, value in values.items():
             print('%s = %.6g' % (name, value))
         parameters_cpu = child_cpu()

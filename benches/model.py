@@ -1,5 +1,6 @@
 """Parameter run of the analog core and conversions on the real-number model with the controller."""
 import os
+import resource
 import subprocess
 
 from spicerun import ROOT, SimulationError, compose, need, simulate
@@ -16,6 +17,15 @@ BITS = 10
 FULL_CODE = 2 ** BITS - 1
 WEIGHTS = ['weight_d%d' % bit for bit in range(BITS)]
 PARTS = ('weights', 'noise', 'trim')
+
+
+def child_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def ceiling_divider(arguments):
+    """The step ceilings' divider, from the command line or from signoff sim --at ceiling_divider=N."""
+    return float(os.environ.get('SIGNOFF_CEILING_DIVIDER') or arguments.ceiling_divider)
 
 
 def measure_parameters(folder, header, netlist, parts=PARTS, options=(), ceiling_divider=1.0):

@@ -1,20 +1,14 @@
-import math
 import os
-import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, sndr
-from model import SimulationError, corner_supplies, measure_parameters, sine_codes
+from model import SimulationError, ceiling_divider, child_cpu, corner_supplies, measure_parameters, sine_codes
 from spicerun import bench_setup
 
 SAMPLES = 1024
 CYCLES = 47
 LEVEL_DBFS = -0.5
-
-
-def child_cpu():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def main():
@@ -23,7 +17,7 @@ def main():
 
     try:
         parameters, values = measure_parameters(folder, header, netlist, options=arguments.option,
-                                                ceiling_divider=arguments.ceiling_divider)
+                                                ceiling_divider=ceiling_divider(arguments))
         for name, value in values.items():
             print('%s = %.6g' % (name, value))
         parameters_cpu = child_cpu()
