@@ -79,3 +79,9 @@ The replay deck's operating point failed at slow under reltol 1e-5, with the NOR
 
 ## Power-on reset released late on fast ramps at slow, cold corners
 At the crossed corners the reset released at 1.068 V at sf, 1.3 V, 0 C and at 1.225 V at ss, 1.3 V, 0 C on a 10 us ramp, against at most 1.0 V; the trip on a 1 ms ramp is 0.90 V at both. The result is the same under reltol 1e-4, 1e-5 and 1e-6 with a quarter of the step ceiling, with gear and with trap. The waveforms show DET peaking near 0.7 V as the supply passes the trip and then falling at about 0.02 V/us at ss, 1.3 V, 0 C on the 100 us ramp: the detector's difference current near its trip is a fraction of a nA into about 8 fF, half of which is the coupling capacitor XM23. At sf, 0 C the same detector also lets RST_N pulse high for about 0.4 us near 0.61 V, before the mirror's pull-up on DET has any current. Two changes were tried at sf, 1.3 V, 0 C on the 10 us ramp. Without XM23 the release came at 1.005 V, but RST_N stayed high from 0.60 V to 0.88 V. With every detector and mirror device doubled (the two stacks, XM18, XM19, XM31 and the PMOS mirrors) the release came at 1.190 V: the larger gates on the ladder's taps T1 and T2 lag a fast ramp. Not fixed; the case is kept in sweeps/crossed.toml (ss_1v3_cold) and stands on the pending list.
+
+## The core's operating point failed at slow
+A first parameter deck read the bit weights from .ac analyses of the core, one driver pattern a run. Every operating point of the core fell back to gmin stepping, about 350 Newton iterations at tt (1.2 s each at 3.4 ms an iteration), and at slow, 1.0 V and 0 C, it failed gmin stepping and took 4700 iterations of source stepping, 13 s, even with node sets from a converged run of the power-on reset alone. The reset's divider and detector carry pA currents near their trip at that corner, and the reset alone needs the same 4700 iterations. The weights are now read from charge steps of one transient that starts from rest (benches/model_weights.sp).
+
+## Icarus and a case on a string
+In Icarus 12, a `case` on a string variable stops with "%cmp/u operand width mismatch" or matches the wrong branch without a message. The model's parameter reader and the conversion testbench compare strings with `==` in an if chain.

@@ -69,3 +69,22 @@ DNL and INL come from the transition levels with the mean width of codes 1 to 10
 Each run compiles model/convert_tb.sv, the model and the controller with iverilog in its own folder, so a compile error fails the bench. The linearity bench leaves transition_levels.txt and the spectrum bench spectrum_codes.txt there, which doc/plot_linearity.py and doc/plot_spectrum.py draw from build/signoff/hublume/spec/linearity and spec/spectrum.
 
 Other benches call `measure_parameters`, `convert` (a list of DC inputs, noise on or off), `transition_levels` and `sine_codes` from benches/model.py. A parameter run that includes the noise part needs sg13g2_buf_2 in the bench's cells.
+
+## Convergence
+
+The parameter run was repeated at tt with reltol 1e-6 and every step ceiling cut by four (`signoff sim signoff/hublume.toml spectrum --corner tt -D reltol=1e-6 --at ceiling_divider=4`, and the same for linearity with three seeds), against the sign-off options (reltol 1e-5, ceilings of 50 ns in the weights deck and 1 ns in the trim deck). These runs were made while the benches were written, on 2026-12-20, and are not part of CI.
+
+| figure | sign-off options | tightened |
+|---|---|---|
+| weight_d9 … weight_d0 | | each within 2.5e-6 (0.003 LSB) |
+| weight_total | 0.972326 | 0.972244 |
+| tau_ns | 137.04 | 136.59 |
+| top_capacitance_pf | 7.040 | 7.050 |
+| noise_uv_rms | 91.20 | 91.19 |
+| offset_v | −0.75 mV | −0.75 mV |
+| trim_step_mv | 1.2617 (a run of the same trim deck) | 1.2617 |
+| cal_shift_mv | 0.55 | 0.55 |
+| dnl_max_lsb, seeds 1, 2, 3 | 0.2304, 0.2071, 0.2423 | 0.2343, 0.2071, 0.2423 |
+| sndr_db | 60.76 | 60.53 |
+
+The total weight moves by 8e-5, 0.08 LSB of gain at full scale, because the floating top plate drifts by a different amount over the 1.5 µs of that step (−0.4 µV against −1.6 µV in 200 ns of the bit steps), and this step has no drift correction. With the model alone, noise seeds 1 to 6 gave 60.59 to 60.94 dB on the sign-off parameters and 60.53 to 60.89 dB on the tightened ones, so the difference at seed 1 lies within the spread of a 1024-sample record.
