@@ -2,8 +2,9 @@
 import os
 import resource
 import subprocess
+import sys
 
-from spicerun import ROOT, SimulationError, compose, need, simulate
+from spicerun import ROOT, SimulationError, bench_setup, compose, need, simulate
 
 WEIGHTS_DECK = os.path.join(ROOT, 'benches', 'model_weights.sp')
 NOISE_DECK = os.path.join(ROOT, 'benches', 'noise.sp')
@@ -169,3 +170,22 @@ def sine_codes(folder, parameters, samples, cycles, amplitude, middle, noise=Tru
     if len(codes) != samples:
         raise SimulationError('%s holds %d codes, not %d' % (name, len(codes), samples))
     return codes, trim
+
+
+def main():
+    """The parameter run alone: prints the model's parameters and nothing else, so that its log can
+    be the model's +params file."""
+    arguments, folder, header, netlist = bench_setup('model', 'parameters of the real-number model')
+    try:
+        path, values = measure_parameters(folder, header, netlist, options=arguments.option,
+                                          ceiling_divider=ceiling_divider(arguments))
+    except SimulationError as error:
+        sys.stderr.write('model: %s\n' % error)
+        return 1
+    with open(path) as handle:
+        sys.stdout.write(handle.read())
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

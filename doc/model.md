@@ -68,7 +68,7 @@ DNL and INL come from the transition levels with the mean width of codes 1 to 10
 
 Each run compiles model/convert_tb.sv, the model and the controller with iverilog in its own folder, so a compile error fails the bench. The linearity bench leaves transition_levels.txt and the spectrum bench spectrum_codes.txt there, which doc/plot_linearity.py and doc/plot_spectrum.py draw from build/signoff/hublume/spec/linearity and spec/spectrum.
 
-Other benches call `measure_parameters`, `convert` (a list of DC inputs, noise on or off), `transition_levels` and `sine_codes` from benches/model.py. A parameter run that includes the noise part needs sg13g2_buf_2 in the bench's cells.
+`python3 benches/model.py`, run in signoff's environment, is the parameter run alone and prints the parameter lines and nothing else, so its log can be the model's parameter file. Other benches call `measure_parameters`, `convert` (a list of DC inputs, noise on or off), `transition_levels` and `sine_codes` from benches/model.py. A parameter run that includes the noise part needs sg13g2_buf_2 in the bench's cells.
 
 ## Convergence
 
@@ -87,4 +87,20 @@ The parameter run was repeated at tt with reltol 1e-6 and every step ceiling cut
 | dnl_max_lsb, seeds 1, 2, 3 | 0.2304, 0.2071, 0.2423 | 0.2343, 0.2071, 0.2423 |
 | sndr_db | 60.76 | 60.53 |
 
-The total weight moves by 8e-5, 0.08 LSB of gain at full scale, because the floating top plate drifts by a different amount over the 1.5 µs of that step (−0.4 µV against −1.6 µV in 200 ns of the bit steps), and this step has no drift correction. With the model alone, noise seeds 1 to 6 gave 60.59 to 60.94 dB on the sign-off parameters and 60.53 to 60.89 dB on the tightened ones, so the difference at seed 1 lies within the spread of a 1024-sample record.
+The total weight moves by 8e-5, 0.08 LSB of gain at full scale. The top plate's drift over a bit step was −0.4 µV under the sign-off options and −1.6 µV under the tightened ones, so part of it is numerical, and the 1.5 µs step that gives the total weight has no drift correction. With the model alone, noise seeds 1 to 6 gave 60.59 to 60.94 dB on the sign-off parameters and 60.53 to 60.89 dB on the tightened ones, so the difference at seed 1 lies within the spread of a 1024-sample record.
+
+## Results while designing
+
+Runs of `signoff sim` on 2026-12-20 with the sign-off options, before CI; CPU times are the bench's own children (ngspice, iverilog and vvp).
+
+| bench | corner | runs | figure | CPU a run |
+|---|---|---|---|---|
+| linearity | tt | seeds 1 to 3 | dnl_max_lsb 0.207 to 0.242, no missing code | parameters 23 to 25 s, model 5 to 6 s |
+| linearity | slow | seeds 1 to 3 | dnl_max_lsb 0.208 to 0.243, no missing code | parameters 21 to 23 s, model 6 s |
+| linearity | fast | seeds 1 to 3 | dnl_max_lsb 0.211 to 0.250, no missing code | parameters 25 to 27 s, model 5 to 6 s |
+| spectrum | tt | nominal | sndr_db 60.76 | parameters 42 s, model 3 s |
+| spectrum | slow | nominal | sndr_db 60.65 | parameters 43 s, model 6 s |
+| spectrum | fast | nominal | sndr_db 60.73 | parameters 34 s, model 3 s |
+| spectrum, cdac_bit_order patched | tt, slow, fast | nominal | sndr_db 15.92 to 15.93 | parameters 42 to 46 s |
+
+The ideal SNDR of a −0.5 dBFS sine on a 10-bit quantiser is 61.46 dB. The .noise estimate of 91 to 97 µV rms against the quantisation noise of 225 µV rms accounts for the rest.
