@@ -6,7 +6,6 @@ Comparator trim bank for the real-number model: untrimmed trip, trim step and ca
 .option method=gear trtol=1 abstol=1e-14
 .param code=32 cal=0 vdiff=0
 .csparam step_ceiling={step_ceiling}
-.csparam logic_high={vddd}
 
 * the symmetric operating point of the nor latch is metastable
 .nodeset v(out)=0

@@ -2,8 +2,8 @@ Hublume analog core: bit weights, top-plate capacitance and sampling time consta
 
 * benches/model.py runs this deck and sets step_ceiling. The core's operating point needs gmin
 * stepping at every corner and fails even source stepping at slow, so the deck starts from rest
-* (uic) with the power-on reset and the top plate set near their settled levels, and reads every
-* figure as a settled difference:
+* (uic) with the reset's divider and the output latch set near their settled levels, and reads
+* every figure as a settled difference:
 *   1.0 us   vin steps from 0.5 V to 0.3 V with the top switch closed: tau from the slowest
 *            plate, the array's capacitance from the source's charge
 *   2.5 us   the top switch opens
@@ -67,15 +67,15 @@ foreach plate b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 end
 let tau_ns = 1e9*tau
 meas tran source_charge integ i(vsource) from=1.0u to=2.5u
-meas tran vin_low find v(vin) at=1.0u
-meas tran vin_high find v(vin) at=2.5u
-let array_pf = -1e12*source_charge/(vin_high - vin_low)
+meas tran vin_start find v(vin) at=1.0u
+meas tran vin_tracked find v(vin) at=2.5u
+let array_pf = -1e12*source_charge/(vin_tracked - vin_start)
 
 * total weight and the top plate's capacitance
 meas tran top_before find v(xcore.vx) at=2.7u
 meas tran top_after find v(xcore.vx) at=4.2u
-meas tran vin_after find v(vin) at=4.2u
-let weight_total = (top_before - top_after)/(vin_high - vin_after)
+meas tran vin_back find v(vin) at=4.2u
+let weight_total = (top_after - top_before)/(vin_back - vin_tracked)
 let top_pf = array_pf/weight_total
 echo "weight_total = $&weight_total"
 echo "tau_ns = $&tau_ns"

@@ -72,22 +72,22 @@ Each run compiles model/convert_tb.sv, the model and the controller with iverilo
 
 ## Convergence
 
-The parameter run was repeated at tt with reltol 1e-6 and every step ceiling cut by four (`signoff sim signoff/hublume.toml spectrum --corner tt -D reltol=1e-6 --at ceiling_divider=4`, and the same for linearity with three seeds), against the sign-off options (reltol 1e-5, ceilings of 50 ns in the weights deck and 1 ns in the trim deck). These runs were made while the benches were written, on 2026-12-20, and are not part of CI.
+The parameter run was repeated at tt and at slow with reltol 1e-6 and every step ceiling cut by four (`signoff sim signoff/hublume.toml spectrum --corner tt -D reltol=1e-6 --at ceiling_divider=4`, the same at slow, and the linearity bench at tt with three seeds), against the sign-off options (reltol 1e-5, ceilings of 50 ns in the weights deck and 1 ns in the trim deck). These runs were made while the benches were written, on 2026-12-20, and are not part of CI.
 
-| figure | sign-off options | tightened |
-|---|---|---|
-| weight_d9 … weight_d0 | | each within 2.5e-6 (0.003 LSB) |
-| weight_total | 0.972326 | 0.972244 |
-| tau_ns | 137.04 | 136.59 |
-| top_capacitance_pf | 7.040 | 7.050 |
-| noise_uv_rms | 91.20 | 91.19 |
-| offset_v | −0.75 mV | −0.75 mV |
-| trim_step_mv | 1.2617 (a run of the same trim deck) | 1.2617 |
-| cal_shift_mv | 0.55 | 0.55 |
-| dnl_max_lsb, seeds 1, 2, 3 | 0.2304, 0.2071, 0.2423 | 0.2343, 0.2071, 0.2423 |
-| sndr_db | 60.76 | 60.53 |
+| figure | tt, sign-off options | tt, tightened | slow, sign-off options | slow, tightened |
+|---|---|---|---|---|
+| weight_d9 … weight_d0 | | each within 2.5e-6 (0.003 LSB) | | each within 2e-6 (0.002 LSB) |
+| weight_total | 0.972326 | 0.972244 | 0.972897 | 0.973126 |
+| tau_ns | 137.04 | 136.59 | 144.08 | 143.68 |
+| top_capacitance_pf | 7.040 | 7.050 | 7.665 | 7.684 |
+| noise_uv_rms | 91.20 | 91.19 | 97.41 | 97.38 |
+| offset_v | −0.75 mV | −0.75 mV | −0.25 mV | −0.25 mV |
+| trim_step_mv | 1.2617 | 1.2617 | 1.0273 | 1.0273 |
+| cal_shift_mv | 0.55 | 0.55 | 0.25 | 0.25 |
+| dnl_max_lsb, seeds 1, 2, 3 | 0.2304, 0.2071, 0.2423 | 0.2343, 0.2071, 0.2423 | | |
+| sndr_db | 60.76 | 60.53 | 60.65 | 60.85 |
 
-The total weight moves by 8e-5, 0.08 LSB of gain at full scale. The top plate's drift over a bit step was −0.4 µV under the sign-off options and −1.6 µV under the tightened ones, so part of it is numerical, and the 1.5 µs step that gives the total weight has no drift correction. With the model alone, noise seeds 1 to 6 gave 60.59 to 60.94 dB on the sign-off parameters and 60.53 to 60.89 dB on the tightened ones, so the difference at seed 1 lies within the spread of a 1024-sample record.
+The bit weights, the noise estimate and the trim figures hold. The total weight moves by 8e-5 at tt and 2.3e-4 at slow, up to 0.24 LSB of gain at full scale, which no row of the model judges but the agreement with the transistor codes will carry. The top plate's drift over a bit step was −0.4 µV (tt) and −1.0 µV (slow) under the sign-off options and −1.6 µV and +1.7 µV under the tightened ones, so it is partly numerical, and the 1.5 µs step that gives the total weight has no drift correction; taking the bit steps' drift off that step halves the difference at slow, so the drift is not all of it. With the model alone, noise seeds 1 to 6 gave 60.59 to 60.94 dB on the tt parameters of the sign-off options and 60.53 to 60.89 dB on the tightened ones, so the SNDR differences lie within the spread of a 1024-sample record.
 
 ## Results while designing
 
