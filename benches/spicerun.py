@@ -25,6 +25,23 @@ def figures(text):
     return values
 
 
+def inline_project(lines):
+    """Project files that the template includes by a relative path, written in place, because the
+    run folder is not the project's root and they name $ROOT themselves."""
+    result = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == '.include' and not words[1].startswith(('/', '$')):
+            path = os.path.join(ROOT, words[1])
+            if not os.path.isfile(path):
+                raise SimulationError('included file %s is missing' % path)
+            with open(path) as handle:
+                result += handle.read().splitlines()
+        else:
+            result.append(line)
+    return result
+
+
 def compose(template, params, header, netlist, extra=()):
     """The template's body under the run's models and cells, params ahead of it and extra lines at its end."""
     with open(template) as handle:
@@ -36,7 +53,7 @@ def compose(template, params, header, netlist, extra=()):
 
     deck = [title, '.include %s' % header, '.include %s' % netlist]
     deck += ['.param %s=%s' % (name, value) for name, value in params.items()]
-    body = [line.replace('$ROOT', ROOT) for line in body]
+    body = [line.replace('$ROOT', ROOT) for line in inline_project(body)]
 
     # extra lines go ahead of the control section, so that their options come last
     ends = [index for index, line in enumerate(body) if line.strip().lower() in ('.control', '.end')]
