@@ -21,9 +21,9 @@ build/rtl/hublume_cosim.vvp: $(RTL_COSIM) $(RTL_DESIGN) rtl/rtl.mk
 	  rm -f $@; exit 1; \
 	fi
 
-build/rtl/ctrl_tb.vvp: $(RTL_BENCH) $(RTL_DESIGN) rtl/rtl.mk
+build/rtl/ctrl_tb.vvp: $(RTL_BENCH) tests/ctrl_bench.svh $(RTL_DESIGN) rtl/rtl.mk
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s ctrl_tb -o $@ $(RTL_BENCH) $(RTL_DESIGN)
+	$(IVERILOG) -g2012 -Wall -I tests -s ctrl_tb -o $@ $(RTL_BENCH) $(RTL_DESIGN)
 
 check-rtl: build/rtl/ctrl_tb.vvp
 	$(VVP) -n build/rtl/ctrl_tb.vvp

@@ -2,36 +2,14 @@
 
 module ctrl_tb;
 
-  localparam real HALF_PERIOD = 500.0;
-  localparam real VREF        = 0.8;
-  localparam real LSB         = VREF / 1024.0;
-  localparam real RESOLVE     = 100.0;
-  localparam int  BUDGET      = 64;
+  `include "ctrl_bench.svh"
 
-  // rising edges after rst_n is released
-  localparam int TOPSW_OPEN_EDGE   = 34;
-  localparam int CAL_DONE_EDGE     = 40;
-  localparam int FIRST_FRAME_EDGE  = 41;
-  localparam int FIRST_DVALID_EDGE = 56;
+  localparam real RESOLVE = 100.0;
 
-  logic       clk      = 1'b0;
-  logic       rst_n    = 1'b0;
-  logic       comp_out = 1'b0;
-  logic       sample;
-  logic       topsw;
-  logic       en;
-  logic [9:0] d;
-  logic       clkc;
-  logic [5:0] trim;
-  logic       cal;
-  logic [9:0] dout;
-  logic       dvalid;
-  logic       cal_done;
-  logic       sample_out;
+  logic rst_n    = 1'b0;
+  logic comp_out = 1'b0;
 
   hublume_ctrl dut (.*);
-
-  always #(HALF_PERIOD) clk = ~clk;
 
   int failures        = 0;
   int unknown_outputs = 0;
@@ -79,17 +57,7 @@ module ctrl_tb;
     return best;
   endfunction
 
-  function automatic int ideal_code(input real volts);
-    real steps = $floor(volts / LSB);
-    if (steps < 0.0)    return 0;
-    if (steps > 1023.0) return 1023;
-    return int'(steps);
-  endfunction
-
   // pixels, changed by the column as soon as sample_out falls
-  real pixels[$];
-  real sampled[$];
-
   always @(negedge sample_out)
     if (rst_n === 1'b1 && pixels.size() > 0) vin = pixels.pop_front();
 
