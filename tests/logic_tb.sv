@@ -95,7 +95,16 @@ module logic_tb;
     last_edge = FIRST_FRAME_EDGE + FRAME * frames;
     repeat (3) @(posedge clk);
     if (por_n !== 1'b1) begin
-      wait (por_n === 1'b1);
+      fork
+        wait (por_n === 1'b1);
+        #1.0e6;
+      join_any
+      disable fork;
+      if (por_n !== 1'b1) begin
+        fail({label, ": the model's rst_n stays low"});
+        $display("failures = %0d", failures);
+        $finish;
+      end
       @(posedge clk);
     end
     #(release_delay) release_n = 1'b1;
