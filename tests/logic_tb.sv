@@ -38,7 +38,7 @@ module logic_tb;
   // trim law of the model
   // The comparator decides (VX - VCM - offset + trim_volts(code, cal)) > 0.
   function automatic real trim_volts(input int code, input bit cal_unit);
-    return core.trim_step_v * (code - 32) - (cal_unit ? core.cal_shift_steps * core.trim_step_v : 0.0);
+    return 1.0e-3 * (core.trim_step_mv * (code - 32) - (cal_unit ? core.cal_shift_mv : 0.0));
   endfunction
 
   function automatic real magnitude(input real value);
@@ -184,7 +184,7 @@ module logic_tb;
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
-    step = core.trim_step_v;
+    step = 1.0e-3 * core.trim_step_mv;
 
     // exact codes on the ideal model, odd and even last bits, both ends and beyond them
     // The pixel levels 0.2 V and 0.4 V sit exactly on the transitions to 256 and 512, where the
