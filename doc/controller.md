@@ -65,7 +65,15 @@ tests/logic_reset_tb.sv is the reset test. It drives hublume_ctrl alone with a t
 
 tests/ctrl_tb.sv, run by `make check-rtl`, checks the controller against an ideal comparator at every half cycle (break-before-make of sample and en, gating of clkc, the d trial at each decision cycle) and stays alongside the logic bench.
 
-The planted fault tests/faults/logic_trim_sense.patch inverts the sense of the search's last bit and must be caught by the logic bench.
+Results of `signoff sim signoff/hublume.toml logic --out build/signoff_logic` on 2026-12-20, with model/hublume_core_model.sv of 2026-12-20 23:45:
+
+| figure | value |
+|---|---|
+| failures (10 cases, 10 trim checks, 33 code checks) | 0 |
+| unknown_outputs | 0 |
+| CPU time | 0.2 s |
+
+The planted fault tests/faults/logic_trim_sense.patch inverts the sense of the search's last bit. Applied with `patch -p1` to a copy of the project, the same command gave failures = 20 (every case held a trim code one away from the expected one) and unknown_outputs = 0.
 
 ## Physical implementation
 
