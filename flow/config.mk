@@ -4,10 +4,13 @@ export DESIGN_NAME     = hublume_ctrl
 export DESIGN_NICKNAME = hublume_ctrl
 export PLATFORM        = ihp-sg13g2
 
+# the flow takes every core of the machine unless told
+export NUM_CORES = 2
+
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/hublume_ctrl.sv
 export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
 
-# the flow's own reader takes this file too, but slang is what make check-rtl elaborates
+# yosys' own reader also takes this file, but slang is what make check-rtl elaborates
 export SYNTH_HDL_FRONTEND = slang
 
 # floorplan

@@ -13,6 +13,7 @@ STAGE = os.path.join('ihp-sg13g2', 'hublume_ctrl', 'base')
 CORNERS = ['slow', 'fast']
 # whole-die density rules: global density and 800 um windows, larger than the block itself
 DENSITY = re.compile(r'^(AFil|GFil|M[1-5]Fil|TM[12]Fil)\.|^(M[1-5]|TM[12])\.(j/k|c/d)$')
+UNCONSTRAINED_NS = 1.0e6
 SLACK = re.compile(r'^(setup|hold)_slack_(slow|fast)_ns = (-?[0-9.]+)$')
 
 
@@ -64,6 +65,8 @@ def slacks(text, corner):
             if name in values:
                 raise FlowError('%s printed twice' % name)
             values[name] = float(match.group(3))
+            if abs(values[name]) > UNCONSTRAINED_NS:
+                raise FlowError('%s = %s: no constrained path' % (name, match.group(3)))
     missing = [name for name in ('setup_slack_%s_ns' % corner, 'hold_slack_%s_ns' % corner) if name not in values]
     if missing:
         raise FlowError('no slack parsed for %s' % ', '.join(missing))

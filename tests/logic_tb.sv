@@ -194,7 +194,7 @@ module logic_tb;
     foreach (edge_codes[i]) pixels.push_back((edge_codes[i] + 0.5) * LSB);
     run_case("ideal model", core.offset_v, right_trim(core.offset_v), 100.0);
 
-    // offsets half way between two codes round to the nearer one thanks to the CAL unit
+    // offsets near the middle of a step round to the nearer code, thanks to the CAL unit
     boundary = 0.5 * (trim_volts(40, 1'b0) + trim_volts(41, 1'b0));
     pixels = '{100.5 * LSB, 700.5 * LSB};
     run_case("just below a step's middle, trim 40", boundary - 0.02 * step, 40, 700.0);

@@ -74,6 +74,10 @@ class Slack(unittest.TestCase):
         with self.assertRaises(FlowError):
             slacks(SLACK_LOG.replace('hold', 'held'), 'slow')
 
+    def test_unconstrained(self):
+        with self.assertRaises(FlowError):
+            slacks(SLACK_LOG.replace('298.4683', '1000000000000000019884624838656.0000'), 'slow')
+
     def test_printed_twice(self):
         with self.assertRaises(FlowError):
             slacks(SLACK_LOG + 'hold_slack_slow_ns = 0.2\n', 'slow')

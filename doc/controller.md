@@ -88,7 +88,7 @@ The controller goes through the stock OpenROAD flow on ihp-sg13g2 with flow/conf
 | output delay | 200 ns max, 0 min, 10 fF load |
 | rst_n | false path, since it only reaches the reset synchroniser |
 
-Results of `signoff sim signoff/hublume.toml flow --out build/signoff_flow` on 2026-12-20:
+Results of `signoff sim signoff/hublume.toml flow --out build/signoff_flow3` on 2026-12-20 (the flow limited to two threads), the same figures as two earlier runs that day with every core:
 
 | figure | value |
 |---|---|
@@ -100,7 +100,7 @@ Results of `signoff sim signoff/hublume.toml flow --out build/signoff_flow` on 2
 | hold slack, fast | 0.129 ns |
 | cells (without fill) | 337, of which 56 flip-flops, 16 clock buffers and inverters, 61 repair buffers |
 | die | 151 um by 151 um, 40% of the core used |
-| CPU time | 180 s |
+| CPU time | 201 s |
 
 The setup slack is set by the comp_out input budget. Both corners are timed on the flow's own OpenRCX extraction at nominal RC, and signoff's block checks were not run on the controller.
 
