@@ -1,6 +1,6 @@
 # Controller
 
-hublume_ctrl (rtl/hublume_ctrl.sv) runs the converter from one 1 MHz clock. After reset it waits 32 clocks with the plates in the calibration state, finds the comparator's 6-bit trim code by successive approximation, and then converts in frames of 16 clocks. One 10-bit register serves the trim search (its upper six bits) and the conversion. Every register is reset asynchronously by RST_N through a two-stage synchroniser, so the controller leaves reset on the second rising edge after RST_N rises.
+hublume_ctrl (rtl/hublume_ctrl.sv) runs the converter from one 1 MHz clock. After reset it waits 32 clocks with the plates in the calibration state, finds the comparator's 6-bit trim code by successive approximation, and then converts in frames of 16 clocks. One 10-bit register serves the trim search (its upper six bits) and the conversion. RST_N resets every register at once and is released through a two-stage synchroniser, so the controller leaves reset on the second rising edge after RST_N rises.
 
 ## Ports
 
