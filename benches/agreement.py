@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from frames import MeasureError, codes, crossings, logic_at, read_columns, sampling_edge
-from model import convert, corner_supplies, measure_parameters
+from model import ceiling_divider, convert, corner_supplies, measure_parameters
 from spicerun import ROOT, SimulationError, bench_setup, compose, simulate
 
 AGREEMENT_DECK = os.path.join(ROOT, 'benches', 'agreement.sp')
@@ -49,7 +49,8 @@ def worst_difference(transistor, model):
 def main():
     arguments, folder, header, netlist = bench_setup('agreement', 'model against transistor codes on eight dc inputs')
     options = ['.option %s' % text for text in arguments.option]
-    params = {'tmax': '%.6g' % (100e-9 / arguments.ceiling_divider)}
+    divider = ceiling_divider(arguments)
+    params = {'tmax': '%.6g' % (100e-9 / divider)}
     try:
         levels = input_levels(corner_supplies()['vref'])
 
@@ -59,7 +60,8 @@ def main():
         transistor = transistor_codes(time, columns)
 
         # the model with this corner's parameters, noise off as in the transient
-        parameters, _ = measure_parameters(folder, header, netlist, options=arguments.option)
+        parameters, _ = measure_parameters(folder, header, netlist, options=arguments.option,
+                                           ceiling_divider=divider)
         model, trim = convert(folder, parameters, levels)
         difference, level = worst_difference(transistor, model)
     except (SimulationError, MeasureError) as error:

@@ -7,7 +7,6 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = ['rtl/hublume_ctrl.sv']
 MODEL = ['model/hublume_core_model.sv']
-TIMEOUT_S = 600
 
 # top, sources, plusargs, figures it must print
 BENCHES = [
@@ -43,11 +42,9 @@ def run_bench(top, sources, plusargs, names, folder):
         if status != 0:
             raise BenchError('%s does not compile, see %s' % (top, log))
         output.flush()
-        try:
-            status = subprocess.run(['vvp', '-n', image] + plusargs, cwd=folder, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S).returncode
-        except subprocess.TimeoutExpired:
-            raise BenchError('%s ran past %d s, see %s' % (top, TIMEOUT_S, log))
+        # each testbench bounds itself by clock counts
+        status = subprocess.run(['vvp', '-n', image] + plusargs, cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT).returncode
     with open(log) as handle:
         text = handle.read()
     if status != 0:

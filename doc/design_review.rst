@@ -19,7 +19,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - The trim search keeps a bit while OUT = 0, so it truncates and leaves up to a whole step; at slow 70 C a 1.2 mV step gives 29 of 30 passing samples with a chance of 0.08 to 0.42.
      - serious
      - One unit trim capacitor, present only while CAL is high, shifts the search by half a step so that it rounds. The plan put it on DIN; R12 shows that side doubles the error, so it is on DIP. Step at most 1.0 mV at slow 70 C with at least +-25 mV range.
-     - trim deck (cal_shift_steps, project row trim_cal_half_step; range rows); offset deck, 30 samples at slow 0 C and 70 C
+     - trim deck (cal_shift_steps, project row trim_cal_half_step; range rows); offset deck, 30 samples at slow 0 C and 70 C; logic bench, a model offset 0.01 step inside the top of code 22's step, which the search must round up to 22
      - fixed in the comparator; offset_calibrated met at 0 C and 70 C with every one of the 60 samples giving a figure: -0.685 to +0.415 mV at 0 C and -0.615 to +0.365 mV at 70 C (single run of the offset bench at slow on the drawn comparator's extraction, 2026-12-20 18:53; the clean-clone sign-off run of 2026-12-20 19:48 (README, Results) for the row)
    * - R2
      - A Vtn + abs(Vtp) detector trips near 1.12 V at slow, so RST_N never rises on a ramp that stops at 1.0 V, and near 0.78 V at fast.
@@ -49,8 +49,8 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - The last decision is registered on the edge that loads DOUT and the trim hold register, so 0.2 V reads 257, every even code is missing and the trim LSB is always 1.
      - moderate
      - DOUT takes {SAR[9:1], ~OUT} and the hold register {SAR[9:5], ~OUT}.
-     - tests/ctrl_tb.sv expects exactly 256 and 512 and a calibration that ends on an even code
-     - fixed in the controller; the test passes in make check
+     - tests/ctrl_tb.sv expects exactly 256 and 512 and a calibration that ends on an even code; the logic bench (tests/logic_tb.sv) checks exact codes around 256 and 512 and calibrations ending on odd and even codes on the model
+     - fixed in the controller; the test passes in make check, and the logic bench gave no failure (single run of 2026-12-20)
    * - R7
      - The offset bench stepped the far plate of the top-plate capacitor, which each frame re-samples, so every frame tested only +0.1 to +1.0 mV.
      - moderate
@@ -68,7 +68,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - moderate
      - The locked dnl rows name all three corners.
      - signoff run lists the dnl seeds at slow and fast
-     - in the locked rows; the model and its linearity bench are not built, so the rows stand in signoff/pending
+     - in the locked rows; the linearity bench runs 30 seeds at each of tt, slow and fast (dnl_max_lsb 0.207 to 0.250 in seeds 1 to 3 at each corner, single runs of 2026-12-20)
    * - R10
      - Slow silicon is tested only at 0 C and fast only at 70 C; a trip that rises with temperature could pass every row and still never release on a warm 1.0 V supply, or release below 0.8 V on a cold fast part.
      - serious
@@ -195,6 +195,30 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - none yet. Removing the coupling capacitor XM23 from DET brought sf, 1.3 V, 0 C to 1.005 V but widened the low-supply pulse to 0.60 to 0.88 V; doubling every detector and mirror device made it 1.190 V, because the ladder's taps carry the larger gates late on a fast ramp; DET's own devices four times wider with the mirrors unchanged moved the trip to 1.076 V at ss, 0 C and released RST_N at 0.60 to 0.74 V on the 10 us ramp (doc/failures.md). After three attempts the detector needs a new topology, whose trip and delay are not set by the same nA currents
      - make crossed-por at ss_1v3_cold and sf_1v3_hot
      - open, on the pending list (crossed-por-release)
+   * - P12
+     - The plan measured the model's bit weights with an .ac analysis of the core. Every operating point of the core falls back to gmin stepping (about 350 iterations at tt), and at slow it fails gmin and source stepping alike, because the power-on reset's detector needs about 4700 iterations of source stepping on its own.
+     - moderate (the model's parameters at slow)
+     - The weights deck starts the core from rest (uic, the reset's ladder and the output latch set near their settled levels) and reads each weight as a settled step of the top plate when one driver input rises as the one above it falls, with the chain's drift taken off. At tt these agree with an .ac run of the same core within 5e-6 (0.005 LSB) for every bit.
+     - benches/model_weights.sp; the model's convergence table (doc/model.md)
+     - changed in the plan. The transient costs 21 to 27 s of CPU a run against the 15 s aimed at, so a linearity run takes about half a core-minute (pending: model-parameter-time)
+   * - P13
+     - The total weight w_T, read from one 1.5 us step of VIN with the top switch open, moves by 8e-5 at tt and 2.3e-4 at slow when reltol goes to 1e-6 with a quarter of the step ceiling, up to 0.24 LSB of gain at full scale, because the floating top plate's drift in that step is partly numerical.
+     - minor (model gain)
+     - none: no model row judges gain, and the agreement bench compares the model's codes with the whole converter's at eight inputs up to 0.75 V
+     - agreement bench at tt and slow
+     - accepted; the bit weights, which set DNL and SNDR, hold within 0.003 LSB
+   * - P14
+     - The agreement inputs (k + 0.5)/8 of VREF fall exactly on the transitions to codes 64 + 128k, so either code is right for the transistors and for the model, and a difference of one LSB is a tie and not an error.
+     - minor (model_agreement)
+     - none: the inputs are the specification's, and its 2 LSB tolerance covers a tie on either side
+     - agreement bench
+     - accepted; both gave 64 + 128k at tt (single runs of 2026-12-20)
+   * - P15
+     - The kit's minimal KLayout deck, run by the stock flow on the routed controller, reports its twelve whole-die density rules (global Activ, GatPoly and Metal1 to Metal5 density, Metal1 to Metal4 coverage in 800 um windows). The block is 151 um square, smaller than the window, and the stock flow fills metal only.
+     - minor (flow_violations)
+     - flow/run.py counts every other rule in violations and prints the density rules apart, by name, as density_violations; they are judged where the macro sits in a filled die
+     - flow bench
+     - open, on the pending list (flow-density)
 
 
 Convergence ladder
