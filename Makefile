@@ -83,9 +83,10 @@ LADDER_SEEDS ?= 14,19
 
 # the linearity bench with 300 seeds at each corner, about 900 runs of half a core-minute; outside CI
 MODEL_SEEDS ?= 300
+MODEL_CORNERS ?= tt,slow,fast
 
 model-sweep: all
-	signoff sim signoff/hublume.toml linearity --corner tt,slow,fast --samples $(MODEL_SEEDS) -j 3 \
+	signoff sim signoff/hublume.toml linearity --corner $(MODEL_CORNERS) --samples $(MODEL_SEEDS) -j 3 \
 	  --out build/model-sweep > build/model-sweep.txt 2>&1; status=$$?; cat build/model-sweep.txt; exit $$status
 
 test:
