@@ -6,6 +6,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r'^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$')
+COSIM_ARGUMENT = re.compile(r'sim_args=\["([^"]+)"\]')
+COSIM_FAILURES = ['Unable to open input file', 'mismatched XSPICE/co-simulator']
 
 
 class SimulationError(Exception):
@@ -63,11 +65,25 @@ def compose(template, params, header, netlist, extra=()):
     return '\n'.join(deck + body) + '\n'
 
 
+def link_cosim(deck, folder):
+    """ngspice lowercases a d_cosim model's arguments, so a program under a path with capitals is
+    linked into the run folder under a lowercase name and named from there."""
+    def link(match):
+        target = match.group(1)
+        name = 'cosim_' + os.path.basename(target).lower()
+        path = os.path.join(folder, name)
+        if os.path.lexists(path):
+            os.remove(path)
+        os.symlink(target, path)
+        return 'sim_args=["./%s"]' % name
+    return COSIM_ARGUMENT.sub(link, deck)
+
+
 def simulate(deck, name, folder):
     path = os.path.join(folder, name + '.sp')
     log = os.path.join(folder, name + '.log')
     with open(path, 'w') as handle:
-        handle.write(deck)
+        handle.write(link_cosim(deck, folder))
     with open(log, 'w') as output:
         status = subprocess.run(['ngspice', '-b', path], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
@@ -75,6 +91,11 @@ def simulate(deck, name, folder):
         text = handle.read()
     if status != 0:
         raise SimulationError('%s: ngspice exited with %d, see %s' % (name, status, log))
+
+    # ngspice runs on when the co-simulated controller did not load
+    for message in COSIM_FAILURES:
+        if message in text:
+            raise SimulationError('%s: the controller did not load (%s), see %s' % (name, message, log))
     return figures(text)
 
 
