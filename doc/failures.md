@@ -87,4 +87,4 @@ A first parameter deck read the bit weights from .ac analyses of the core, one d
 In Icarus 12, a `case` on a string variable stops with "%cmp/u operand width mismatch" or matches the wrong branch without a message. The model's parameter reader and the conversion testbench compare strings with `==` in an if chain.
 
 ## Controller missing from command benches in a clone under capitals
-A clean clone at a path with a capital letter ran every offset and agreement deck without its controller: ngspice lowercases the d_cosim model's sim_args, so "Unable to open input file" followed, the XSPICE instance ran with no inputs or outputs, and ngspice exited normally. The agreement bench found no code and failed, and the offset runs stalled without a clock for the comparator. Decks that signoff runs were not touched, because signoff links the program into each run folder itself. benches/spicerun.py now does the same for the command benches, and a log that says the controller did not load fails the run.
+A clean clone at a path with a capital letter ran every offset and agreement deck without its controller: ngspice lowercases the d_cosim model's sim_args, so "Unable to open input file" followed, the XSPICE instance ran with no inputs or outputs, and ngspice exited normally. The agreement bench found no code and failed, and the offset runs had no comparator clock. Decks that signoff runs were not touched, because signoff links the program into each run folder itself. benches/spicerun.py now does the same for the command benches, and a log that says the controller did not load fails the run.
