@@ -269,7 +269,7 @@ Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-
    * - model parameter run, tt and slow (weights, noise and trim decks; signoff sim of the spectrum bench with -D reltol=1e-6 --at ceiling_divider=4, 2026-12-20)
      - A; T
      - bit weights within 2.5e-6 (0.003 LSB), noise estimate within 0.03 uV, offset, trim step and cal shift identical; the total weight moved by 8e-5 at tt and 2.3e-4 at slow (P13). DNL of seeds 1 to 3 at tt 0.2304, 0.2071, 0.2423 under A and 0.2343, 0.2071, 0.2423 under T (doc/model.md, Convergence)
-     - T about 1.5 times the CPU of A
+     - A 21 to 27 s for the weights deck; T not recorded
    * - por, crossed corners
      - reltol 1e-4 and 1e-5, both with the deck's own gear integration
      - two of 48 runs stopped with a time step too small at the Schmitt snap under the first; both ran to their ends under the second
