@@ -266,6 +266,10 @@ Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-
      - A; T
      - 0.5996 uW under A (VDDA 0.4192, VREF 0.1804, VCM -0.0460 uW) and 0.5992 uW under T (0.4188, 0.1804, -0.0460 uW)
      - A 1040 s of analysis, T 2151 s
+   * - agreement, tt (A: single run of 2026-12-20 23:25; T: python3 benches/agreement.py --option reltol=1e-6 --ceiling-divider 4 in that run's netlists, 2026-12-21)
+     - A; T
+     - transistor codes 64, 192, 320, 448, 576, 704, 832, 960 and the model's codes equal to them under both, model trim code 31
+     - A 1579 s of CPU, T 2909 s (under the load of a sign-off run)
    * - model parameter run, tt and slow (weights, noise and trim decks; signoff sim of the spectrum bench with -D reltol=1e-6 --at ceiling_divider=4, 2026-12-20)
      - A; T
      - bit weights within 2.5e-6 (0.003 LSB), noise estimate within 0.03 uV, offset, trim step and cal shift identical; the total weight moved by 8e-5 at tt and 2.3e-4 at slow (P13). DNL of seeds 1 to 3 at tt 0.2304, 0.2071, 0.2423 under A and 0.2343, 0.2071, 0.2423 under T (doc/model.md, Convergence)
