@@ -158,7 +158,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious (CI time)
      - so far: benches listed longest first, the offset deck cut to three frames, the startup deck to 70 us after the ramp. Not enough: the cost is in the clock edges of about 470 PSP devices (three to four Newton iterations at 30 ms a time point) and in the number of runs; the power run, which signoff starts last, alone takes 19 minutes
      - the sign-off run's logs
-     - open, on the pending list (ci-time); see R13 for the levers and their gains. The power run (19 minutes) started 28 minutes into the converter's run of 2026-12-20 19:48, after the other benches, and ended it
+     - open, on the pending list (ci-time); see R13 for the levers and their gains. The power run (19 minutes) started 28 minutes into the converter's run of 2026-12-20 19:48, after the other benches, and ended it. With the model, agreement, logic and flow benches the clean-clone run of 2026-12-21 01:24 took 61 minutes (318 core-minutes); the benches start in the order of the locked rows, so the two agreement runs (27 minutes each) started 29 minutes into the converter's run and ended its simulations
    * - P6
      - The offset deck took about 4 CPU-minutes a sample under a full sign-off load, 60 samples in all, and one sample in 30 stopped with a time step too small and printed figures from stale measures.
      - serious (CI time, a false figure)

@@ -2,6 +2,8 @@
 
 Hublume is a 10-bit, 62.5 kS/s single-ended successive-approximation ADC for IHP SG13G2, built on sg13_lv devices for a 1.0 to 1.3 V supply and 0 to 70 C. It is the column converter of a photodiode-based subretinal implant: it digitises each pixel's integration voltage so that the stimulus controller can set that pixel's biphasic current. At every power-up it trims its own comparator offset with the same SystemVerilog controller and register that run conversion, and it keeps its accuracy down to 1.0 V.
 
+The datasheet, doc/datasheet.md, holds the ports, timing, transfer and every row of the specification with its worst figure and the run that made it.
+
 ```
 VIN ─┬─ sample_switch x11 ─┬─ bottom plates ── cdac (1024 x 6.3 fF) ── VX ─┬─ comparator INP
      │                     └─ cdac_driver x11 (VREF or VSS)               │      │ INN ── VCM (+1 pF)
@@ -22,85 +24,55 @@ The comparator and its trim bank are drawn (layout/comparator.tcl, Magic with th
 
 The plot is drawn by doc/plot_layout.py from build/layout/comparator.gds (make layout): the input quad at the bottom centre, with INP and INN leaving it downwards, between the DIP-side (left) and DIN-side (right) trim arrays, the second stage and output latch above it.
 
+The real-number model (model/hublume_core_model.sv, doc/model.md) stands for the analog core in the records that are too long for transistors: the linearity over 30 seeds at each corner and a 1024-sample spectrum. The same controller drives it. Its bit weights, sampling time constant, comparator offset, trim step and .noise estimate are measured on the core's and comparator's netlists by a short ngspice run at the bench's own corner and seed, and the agreement bench converts eight DC inputs on the whole converter and on the model side by side.
+
+The controller (rtl/hublume_ctrl.sv, doc/controller.md) goes through the stock OpenROAD flow on ihp-sg13g2 (flow/), and a self-checking testbench around the model checks its codes, trim search and frame timing.
+
 ## Results
 
-All figures below are from one run of `.ci/run` on a clean clone with an empty HOME, started 2026-12-20 19:48 UTC on this machine's 8 cores (`signoff run signoff/hublume.toml`, verdict SIGNOFF OPEN; `signoff run signoff/comparator.toml`, SIGNOFF PASS). Every bench that holds the comparator simulated its merged extraction; the other blocks were simulated from their schematics with estimated wire loads, and nothing comes from a model yet. "Worst" is the value furthest from the limit over the corners the row names (tt: 1.2 V 27 C; slow: ss 1.0 V 0 C; fast: ff 1.3 V 70 C) and over its ramps, temperatures and samples. Every deck runs under the sign-off options, reltol 1e-5 and gmin 1e-15 with trapezoidal integration (doc/design_review.rst, R19 and the convergence ladder), except where a deck sets its own: the por, trim and resolve decks keep gear integration (trim and resolve with trtol=1), and the offset deck sets gmin back to 1e-12, because it holds one MIM capacitor and not the CDAC's 1024.
+All figures come from one run of `.ci/run` on a clean clone of commit 3a974bc with an empty HOME, started 2026-12-21 01:24 UTC on this machine's 8 cores. `signoff run signoff/comparator.toml` and `signoff run signoff/hublume.toml` both ended SIGNOFF PASS. doc/datasheet.md lists every row with its limit, worst figure, corner and source, and the plots drawn from the same run.
 
-| row | limit | worst | corners | state |
-|---|---|---|---|---|
-| photodiode_1na_typical, code error for 1 nA | +-3 LSB | 0 LSB (256) | tt | met |
-| photodiode_2na_typical, code error for 2 nA | +-3 LSB | 0 LSB (512) | tt | met |
-| photodiode_1na | +-3 LSB | +1 LSB (257) at fast; 256 at tt and slow | all | met |
-| photodiode_2na | +-3 LSB | +1 LSB (513) at fast; 512 at tt and slow | all | met |
-| photodiode_dark_before_step (project) | +-3 LSB | +2 LSB at fast | all | met |
-| photodiode_bright_after_step (project) | +-3 LSB | 0 LSB (1023) | all | met |
-| por_release, 10 us to 1 ms ramps | 0.8 to 1.0 V | 0.865 V (fast, 1 ms); 1.000 V at slow on 10 and 100 us ramps, where the release follows the supply's end | all | met |
-| por_release_each_temperature (project), 0 and 70 C | 0.8 to 1.0 V | 0.865 V (fast 70 C, 1 ms) to 1.000 V (slow 0 C, 10 and 100 us) | all | met |
-| por_trip_budget (project), 0 and 70 C | 0.85 to 0.95 V | 0.865 V (fast 70 C) to 0.922 V (slow 70 C) | all | met |
-| first_code_clocks, 10 and 100 us ramps | at most 64 | 56 | all | met |
-| first_code_error, 0.4 V input | +-3 LSB | +1 LSB (513) at fast, trim code 31 at every corner | all | met |
-| startup_top_plate_settled (project) | +-0.1 mV | -0.0013 mV at slow | all | met |
-| offset_calibrated, 29 of 30 within 1.2 mV | share at least 0.966 | 1.0 at 0 C and at 70 C | slow, 0 and 70 C | met |
-| offset_calibrated_each (stretch) | +-1.2 mV | -0.685 mV (0 C, sample 14); 60 samples from -0.685 to +0.415 mV | slow, 0 and 70 C | printed |
-| offset_uncalibrated (stretch) | +-25 mV | +6.91 mV (0 C, sample 11); 60 samples from -6.59 to +6.91 mV | slow, 0 and 70 C | printed |
-| offset_decision_spread (project) | 0.8 to 1.2 | 1.00 at 0 C and 70 C | slow | met |
-| offset_shift_response (project), 0.5 mV shift | 0.4 to 0.6 mV | 0.50 mV at 0 C and 70 C | slow | met |
-| comparator_resolve, 0.4 mV | at most 200 ns | 76.1 ns at fast (67.1 tt, 65.6 slow) | all | met |
-| resolve_time, comparator alone (signoff/comparator.toml) | at most 200 ns | 76.1 ns at fast | all | met |
-| trim_range_positive | at least 25 mV | 32.3 mV at slow (39.2 tt, 50.3 fast) | all | met |
-| trim_range_negative | at most -25 mV | -32.5 mV at slow (-39.2 tt, -44.0 fast) | all | met |
-| trim_cal_half_step (project) | 0.35 to 0.65 steps | 0.425 at slow (0.452 tt, 0.501 fast) | all | met |
-| replay_wrong_decisions (project) | 0 | 0 | all | met |
-| comparator_noise (stretch), .noise estimate | at most 350 uV rms | 97.4 uV at slow (91.2 tt, 94.3 fast) | all | printed |
-| power, converting, logic excluded | at most 2 uW | 0.600 uW (VDDA 0.419, VREF 0.180, VCM -0.046) | tt | met |
-| dnl, dnl_each, sndr, sndr_stretch, model_agreement | see limits | no model yet | | pending |
-| logic_bench, logic_reset, flow rows | see limits | not built yet | | pending |
+| group | rows | worst in the run |
+|---|---|---|
+| pixel readout, whole converter | photodiode rows at tt and every corner | 1 nA reads 257 and 2 nA 513 at fast (256 and 512 at tt and slow), within ±3 LSB |
+| start-up, whole converter | first_code_clocks, first_code_error | 56 clocks, first code of 0.4 V within +1 LSB, trim code 31 at every corner |
+| comparator, extracted | offset_calibrated, comparator_resolve, trim ranges | 30 of 30 samples within 1.2 mV at slow 0 C and 70 C (−0.685 to +0.415 mV); 76.1 ns; +32.3/−32.5 mV at slow |
+| power-on reset | por_release and its project rows | 0.865 to 1.000 V at every corner and ramp |
+| power | power | 0.600 uW at tt |
+| model | dnl, sndr, model_agreement | 30 of 30 seeds at every corner, worst DNL 0.410 LSB; SNDR 60.65 dB at slow; agreement within 1 LSB at slow, 0 at tt |
+| controller | logic_bench, logic_reset, flow rows | no failure, no unknown output, no violation; setup slack 298.5 ns, hold slack 0.129 ns at the fast Liberty corner |
 
-The drawn comparator passes the kit's DRC with no errors and matches its schematic in LVS (61 devices, 13 ports); it covers 1146 um2. The planted faults were each caught in the same run: trim_sides (the trim arrays exchanged in the schematic and the layout script) by trim_range_positive, por_tap (the detector on the ladder's third tap) by por_trip_budget, and pair_finger_gate (one input-pair finger on the other gate) by LVS.
+Every bench that holds the comparator simulates its extraction, merged back onto the schematic's devices (layout/netlist.py); the other blocks are simulated from their schematics with estimated wire loads. Every deck runs under the sign-off options, reltol 1e-5 and gmin 1e-15 with trapezoidal integration (doc/design_review.rst, R19 and the convergence ladder), except where a deck sets its own: the por, trim and resolve decks keep gear integration (trim and resolve with trtol=1), and the offset deck sets gmin back to 1e-12, because it holds one MIM capacitor and not the CDAC's 1024.
 
-![comparator offset at slow](doc/offset_slow.png)
+The planted faults were each caught in the same run: cdac_bit_order (D7 and D8 exchanged between their drivers) by sndr through the model's measured weights, por_tap by por_trip_budget, trim_sides by trim_range_positive on the extraction, pair_finger_gate by LVS, and logic_trim_sense by logic_bench.
 
-The histograms are drawn by doc/plot_offset.py from spec/values.csv of the run above: 30 mismatch samples at each temperature, before and after the power-up calibration, with the 1.2 mV limit dashed. The calibration noise in each sample is its own .noise estimate (92.8 to 120.7 uV rms over the samples).
+### Open items
 
-![power-up at typical](doc/startup_tt.png)
-
-The plot is drawn by doc/plot_startup.py from the startup deck's waveforms of the same run (tt, 10 us ramp). The power-on reset releases at 0.94 V, the top plate sits on VCM through the 32-clock wait, and the six trim decisions follow; each evaluation pulls VX down by about 2.5 mV of kickback, which recovers in the next precharge and which the search trims together with the offset. The first valid code of 0.4 V (512) arrives 56 clocks after the release.
-
-### Crossed corners
-
-Each block's shortest bench was also run once outside CI at the crossings that the locked corners leave out (`make -k crossed`, sweeps/crossed.toml, 2026-12-20): sf and fs at 1.0 V 0 C and at 1.3 V 70 C, ss at 1.0 V 70 C and at 1.3 V 0 C, ff at 1.0 V 0 C, and ss and ff against fast and slow passives. The comparator and the converter met every row there: trim range at least +32.2/-32.5 mV, resolve at most 84.9 ns, no wrong decision in the replay deck, and the first code of 0.4 V within +1 LSB with trim code 31. The power-on reset does not: on a 10 us ramp to 1.3 V it releases at 1.068 V at sf, 0 C and at 1.225 V at ss, 0 C, because its detector slews too slowly near its trip at slow-PMOS cold corners. That case stands on the pending list (doc/design_review.rst, P11).
+signoff/pending lists what is not met. Outside the locked corners, the power-on reset releases late on fast ramps to 1.3 V at slow-PMOS cold corners (1.225 V at ss, 1.3 V, 0 C); three changes were tried and recorded in doc/failures.md. The routed controller breaks the kit's whole-die density rules, which apply once it sits in a filled die. The model's parameter run takes longer than the 15 s aimed at, and the sign-off run takes longer than 30 minutes.
 
 ### Run time
 
-Core-minutes of the same run, summed over each bench's runs, made by doc/cpu_table.py from the file times in each run's folder (each run is one ngspice thread, so under the run's load of one run a core the span stands for its CPU time):
+Core-minutes of the same run, summed over each bench's runs, made by doc/cpu_table.py from the file times in each run's folder (each run is one ngspice thread, so under the run's load of one run a core the span stands for its CPU time; the flow runs on two threads and its figure is its wall time):
 
 | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| photodiode | 3 | 56.6 | 19.5 |
-| startup | 6 | 59.8 | 12.1 |
-| power | 1 | 19.2 | 19.2 |
-| offset | 62 | 64.4 | 3.4 |
-| trim | 63 | 44.4 | 2.3 |
-| por | 33 | 25.8 | 1.2 |
-| resolve | 3 | 5.3 | 1.8 |
-| replay | 3 | 4.4 | 1.6 |
+| agreement | 2 | 53.2 | 27.3 |
+| photodiode | 3 | 48.6 | 16.8 |
+| startup | 6 | 48.9 | 9.6 |
+| power | 1 | 16.0 | 16.0 |
+| offset | 62 | 52.0 | 2.0 |
+| trim | 63 | 31.5 | 1.8 |
+| linearity | 90 | 35.2 | 0.6 |
+| por | 33 | 19.7 | 0.7 |
+| resolve | 3 | 4.2 | 1.5 |
+| replay | 3 | 2.2 | 0.7 |
+| spectrum | 3 | 2.2 | 0.8 |
+| flow | 1 | 3.5 | 3.5 |
 | noise | 3 | 0.2 | 0.1 |
-| all | | 280 | |
+| logic | 1 | 0.0 | 0.0 |
+| all | | 318 | |
 
-The whole CI run took 52 minutes of wall time, 47 of them in the converter's sign-off run, against the 30 that the project aims at. signoff started the power run 28 minutes into the converter's run, after the other benches had started, so its 19 minutes ended the run. A second clean-clone run, of the commit that added this table, gave the same figures in every row and took 44 minutes (242 core-minutes, started 2026-12-20 20:46 on an otherwise idle machine). The excess stands on the pending list with the levers tried (doc/design_review.rst, R13 and P5).
-
-## Ports
-
-| pin | direction | value |
-|---|---|---|
-| VDDA, VDDD, VSS | supply | 1.0 to 1.3 V; the logic and its output cells are on VDDD |
-| VIN | in | 0 to 0.8 V from the pixel source follower (20 kohm) |
-| VREF, VCM | in | 0.8 V and 0.65 V, 100 ohm source each |
-| CLK | in | 1 MHz, 50% duty, 16 clocks a conversion |
-| DOUT[9:0] | out | code, floor(VIN / 781.25 uV), updated at the rising edge of frame cycle 15 |
-| DVALID | out | high for the one clock after DOUT is updated |
-| CAL_DONE | out | high once the trim code is held |
-| SAMPLE_OUT | out | high from frame cycle 0 until the rising edge of cycle 5; the column changes pixels only while it is low |
+The whole CI run took 61 minutes of wall time, 56 of them in the converter's sign-off simulations and 3 in its planted faults, against the 30 that the project aims at. The benches started in the order of the locked rows, so the two agreement runs, whose row comes late, started 29 minutes into the converter's run, and their 27 minutes ended its simulations. One tightened agreement run at the lowest priority shared the machine until 02:01. The excess stands on the pending list with the levers tried (doc/design_review.rst, R13 and P5).
 
 ## Layout of the repository
 
@@ -109,12 +81,14 @@ The whole CI run took 52 minutes of wall time, 47 of them in the converter's sig
 | cells/ | leaf cells as xschem schematics and symbols: sample_switch, top_switch, cdac, cdac_driver, comparator, por |
 | spice/ | hand-written levels above: hublume_core.spice (analog core) and hublume.spice (macro with the controller under d_cosim) |
 | rtl/ | the controller in SystemVerilog and its d_cosim wrapper |
+| model/ | the real-number model of the analog core and the testbench that converts with it |
 | layout/ | the comparator's Magic script, its extraction script, and layout/netlist.py, which merges equal parallel units of the extraction onto the schematic's devices |
-| benches/ | ngspice decks, one per figure family; the offset and trim command benches; the Python measurements |
+| flow/ | the controller's configuration, constraints and run script for the stock OpenROAD flow |
+| benches/ | ngspice decks, one per figure family; the command benches (offset, trim, agreement, linearity, spectrum, logic); the Python measurements |
 | sweeps/ | sweeps/crossed.toml, the crossed corners run outside CI |
-| tests/ | Python tests of the measurements, the controller's Icarus test, planted faults, test inputs in tests/cases/ |
+| tests/ | Python tests of the measurements, the controller's Icarus testbenches, planted faults, test inputs in tests/cases/ |
 | signoff/ | the sign-off configurations, the locked limits (copied unchanged), and the pending list |
-| doc/ | design review table, design failures, and the scripts that draw the plots and the run-time table |
+| doc/ | datasheet, model and controller pages, design review, design failures, and the scripts that draw the plots and the run-time table |
 
 ## Use
 
@@ -124,8 +98,9 @@ The whole CI run took 52 minutes of wall time, 47 of them in the converter's sig
     make converge      # the replay deck under the sign-off options and under reltol 1e-6 with a quarter of the step ceiling
     make ladder        # the same comparison for the offset and trim benches at slow
     make -k crossed    # each block's shortest bench at the crossed corners
+    make model-sweep   # the model's linearity over 300 seeds (MODEL_CORNERS, MODEL_SEEDS)
 
-Only SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all on the list in signoff/pending.
+`.ci/run` installs what it needs, checks the machine's tools, prints signoff/pending and runs `make check`. Only SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all on the list in signoff/pending.
 
 ## Tools
 
@@ -133,12 +108,13 @@ Only SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that 
 |---|---|
 | signoff | the project's sign-off command, installed on the machine (`signoff help`) |
 | ngspice 45 with XSPICE and ivlng | every testbench; the controller runs in Icarus under d_cosim |
-| Icarus Verilog 13 | the controller's d_cosim build and its test (the .vvp must match ngspice's libvvp) |
+| Icarus Verilog 13 | the controller's d_cosim build, the model's runs, the logic bench and the controller's test (the .vvp for d_cosim must match ngspice's libvvp) |
 | xschem | netlists the leaf cells with the PDK's xschemrc |
 | Magic | draws the comparator from layout/comparator.tcl and extracts it; signoff's own extraction |
-| KLayout | the kit's DRC deck under signoff; doc/plot_layout.py draws the layout plot |
+| KLayout | the kit's DRC deck under signoff and in the OpenROAD flow; doc/plot_layout.py draws the layout plot |
 | Netgen | LVS under signoff |
-| Yosys with read_slang | synthesis check of the controller |
+| Yosys with read_slang | synthesis check of the controller, and synthesis in the OpenROAD flow |
+| OpenROAD and the stock OpenROAD flow | the controller's place and route on ihp-sg13g2 (FLOW_HOME, default /opt/orfs/flow) |
 | Python 3 with NumPy | measurements of the benches |
-| matplotlib | doc/plot_startup.py and doc/plot_offset.py only; CI does not run them |
+| matplotlib | the plot scripts under doc/ only; CI does not run them |
 | IHP SG13G2 PDK | under PDK_ROOT (default /opt/pdk) |
