@@ -72,7 +72,7 @@ Core-minutes of the same run, summed over each bench's runs, made by doc/cpu_tab
 | logic | 1 | 0.0 | 0.0 |
 | all | | 318 | |
 
-The whole CI run took 61 minutes of wall time, 56 of them in the converter's sign-off simulations and 3 in its planted faults, against the 30 that the project aims at. The benches started in the order of the locked rows, so the two agreement runs, whose row comes late, started 29 minutes into the converter's run, and their 27 minutes ended its simulations. One tightened agreement run at the lowest priority shared the machine until 02:01. The excess stands on the pending list with the levers tried (doc/design_review.rst, R13 and P5).
+The whole CI run took 61 minutes of wall time, 56 of them in the converter's sign-off simulations and 3 in its planted faults, against the 30 that the project aims at. The benches started in the order of the locked rows, so the two agreement runs, whose row comes late, started 29 minutes into the converter's run, and their 27 minutes ended its simulations. One tightened agreement run at the lowest priority shared the machine until 02:01. A second clean-clone run, of 56b2e06, the commit that added the datasheet, gave the same figures in every row and both verdicts SIGNOFF PASS, and took 68 minutes (350 core-minutes by the same count) on an otherwise idle machine from 02:27. The excess stands on the pending list with the levers tried (doc/design_review.rst, R13 and P5).
 
 ## Layout of the repository
 
