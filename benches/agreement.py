@@ -3,13 +3,12 @@ import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from frames import MeasureError, codes, crossings, logic_at, read_columns, sampling_edge
+from frames import BITS, MeasureError, codes, crossings, logic_at, read_columns, sampling_edge
 from model import ceiling_divider, convert, corner_supplies, measure_parameters
 from spicerun import ROOT, SimulationError, bench_setup, compose, simulate
 
 AGREEMENT_DECK = os.path.join(ROOT, 'benches', 'agreement.sp')
 LEVELS = 8
-BITS = ['dout%d' % bit for bit in range(9, -1, -1)]
 SELECTS = ['select2', 'select1', 'select0']
 NAMES = ['vddd', 'dvalid'] + BITS + ['topsw', 'select3'] + SELECTS + ['vin']
 

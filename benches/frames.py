@@ -4,6 +4,7 @@ CLOCK_PERIOD = 1e-6
 LSB = 0.8 / 1024
 SAMPLE_TO_VALID_CLOCKS = 11
 READ_DELAY = 200e-9
+BITS = ['dout%d' % bit for bit in range(9, -1, -1)]
 
 
 class MeasureError(Exception):

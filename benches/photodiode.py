@@ -2,9 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from frames import MeasureError, codes, crossings, level_at, logic_at, read_columns, sampling_edge
+from frames import BITS, MeasureError, codes, crossings, level_at, logic_at, read_columns, sampling_edge
 
-BITS = ['dout%d' % bit for bit in range(9, -1, -1)]
 SELECTS = ['select2', 'select1', 'select0']
 NAMES = ['vddd', 'dvalid'] + BITS + ['topsw'] + SELECTS + ['pixel_1na', 'pixel_2na', 'integrate']
 

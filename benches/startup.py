@@ -4,9 +4,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from frames import LSB, MeasureError, codes, crossings, level_at, logic_at, read_columns
+from frames import BITS, LSB, MeasureError, codes, crossings, level_at, logic_at, read_columns
 
-BITS = ['dout%d' % bit for bit in range(9, -1, -1)]
 TRIM = ['trim%d' % bit for bit in range(5, -1, -1)]
 NAMES = ['vdda', 'vddd', 'clk', 'dvalid'] + BITS + ['cal_done', 'topsw', 'rst_n', 'vx', 'vcm', 'vin'] + TRIM
 
