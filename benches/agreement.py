@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from frames import BITS, MeasureError, codes, crossings, logic_at, read_columns, sampling_edge
-from model import ceiling_divider, convert, corner_supplies, measure_parameters
+from model import ceiling_divider, convert, corner_supplies, measure_parameters, print_parameters
 from spicerun import ROOT, SimulationError, bench_setup, compose, simulate
 
 AGREEMENT_DECK = os.path.join(ROOT, 'benches', 'agreement.sp')
@@ -59,8 +59,9 @@ def main():
         transistor = transistor_codes(time, columns)
 
         # the model with this corner's parameters, noise off as in the transient
-        parameters, _ = measure_parameters(folder, header, netlist, options=arguments.option,
-                                           ceiling_divider=divider)
+        parameters, values = measure_parameters(folder, header, netlist, options=arguments.option,
+                                                ceiling_divider=divider)
+        print_parameters(values)
         model, trim = convert(folder, parameters, levels)
         difference, level = worst_difference(transistor, model)
     except (SimulationError, MeasureError) as error:

@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, linearity
-from model import SimulationError, ceiling_divider, child_cpu, measure_parameters, transition_levels
+from model import SimulationError, ceiling_divider, child_cpu, measure_parameters, print_parameters, transition_levels
 from spicerun import bench_setup
 
 DNL_LIMIT = 0.6
@@ -19,10 +19,7 @@ def main():
         parameters, values = measure_parameters(folder, header, netlist, parts=('weights',),
                                                 options=arguments.option,
                                                 ceiling_divider=ceiling_divider(arguments))
-        for name, value in values.items():
-            print('%s = %.6g' % (name, value))
-        parameters_cpu = child_cpu()
-        print('cpu_parameters_s = %.1f' % parameters_cpu)
+        parameters_cpu = print_parameters(values)
 
         levels, trim = transition_levels(folder, parameters, RESOLUTION_LSB)
         result = linearity(levels)

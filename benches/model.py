@@ -77,6 +77,15 @@ def measure_parameters(folder, header, netlist, parts=PARTS, options=(), ceiling
     return path, values
 
 
+def print_parameters(values):
+    """Prints what the parameter run measured and its CPU time, which it returns."""
+    for name, value in values.items():
+        print('%s = %.6g' % (name, value))
+    cpu = child_cpu()
+    print('cpu_parameters_s = %.1f' % cpu)
+    return cpu
+
+
 def check_weights(values):
     for bit in range(BITS):
         if not values['weight_d%d' % bit] > 0:

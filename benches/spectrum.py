@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, sndr
-from model import SimulationError, ceiling_divider, child_cpu, corner_supplies, measure_parameters, sine_codes
+from model import SimulationError, ceiling_divider, child_cpu, corner_supplies, measure_parameters, print_parameters, sine_codes
 from spicerun import bench_setup
 
 SAMPLES = 1024
@@ -18,10 +18,7 @@ def main():
     try:
         parameters, values = measure_parameters(folder, header, netlist, options=arguments.option,
                                                 ceiling_divider=ceiling_divider(arguments))
-        for name, value in values.items():
-            print('%s = %.6g' % (name, value))
-        parameters_cpu = child_cpu()
-        print('cpu_parameters_s = %.1f' % parameters_cpu)
+        parameters_cpu = print_parameters(values)
 
         vref = corner_supplies()['vref']
         amplitude = vref / 2 * 10 ** (LEVEL_DBFS / 20)
