@@ -3,6 +3,12 @@ Power-on reset release and trip point on supply ramps
 .option method=gear
 .param ramp_us=1000
 
+* each run ends 100 us after its ramp, and runs the trip copy only on the 1 ms ramp,
+* which the trip rows take
+.param stop_us={ramp_us+100}
+.csparam stop_time={stop_us*1e-6}
+.csparam trip_copy={ramp_us >= 1000}
+
 * supply ramp under test, then held at vdd
 vramp ramp_source 0 pwl(0 0 {ramp_us*1e-6} {vdd})
 rramp ramp_source vdda 10
@@ -14,22 +20,26 @@ vlogic logic_supply 0 pwl(0 0 {ramp_us*1e-6} {vdd})
 xload reset_buffered rst_n logic_supply 0 sg13g2_buf_2
 
 * second copy on a 1 ms ramp carried to 1.3 V, for the trip point
+.if (ramp_us >= 1000)
 vtrip trip_source 0 pwl(0 0 1m 1.3)
 rtrip trip_source trip_supply 10
 xtrip trip_rst_n trip_supply 0 por
 vtrip_logic trip_logic_supply 0 pwl(0 0 1m 1.3)
 xtrip_load trip_buffered trip_rst_n trip_logic_supply 0 sg13g2_buf_2
+.endif
 
 .control
 set num_threads=1
-save v(vdda) v(rst_n) i(vramp) v(trip_supply) v(trip_rst_n)
-tran 2n 1.4m 0 0.1u
+save v(vdda) v(rst_n) i(vramp)
+if trip_copy
+  save v(trip_supply) v(trip_rst_n)
+end
+tran 2n $&stop_time 0 0.1u
 
-* every ramp has ended by 1 ms, so 1.3 to 1.4 ms is the held supply
-meas tran supply_end find v(vdda) at=1.39m
-meas tran reset_end find v(rst_n) at=1.39m
-meas tran trip_supply_end find v(trip_supply) at=1.39m
-meas tran trip_reset_end find v(trip_rst_n) at=1.39m
+* every ramp has ended 100 us before the stop, so the last microsecond is the held supply
+let held = stop_time - 1u
+meas tran supply_end find v(vdda) at=$&held
+meas tran reset_end find v(rst_n) at=$&held
 
 * a release counts only if RST_N is still high at the end
 let reset_half = v(rst_n) - v(vdda)/2
@@ -40,12 +50,16 @@ else
   echo "release_v = never"
 end
 
-let trip_half = v(trip_rst_n) - v(trip_supply)/2
-if trip_reset_end gt 0.9*trip_supply_end
-  meas tran trip_v find v(trip_supply) when trip_half=0 rise=last
-  echo "trip_v = $&trip_v"
-else
-  echo "trip_v = never"
+if trip_copy
+  meas tran trip_supply_end find v(trip_supply) at=$&held
+  meas tran trip_reset_end find v(trip_rst_n) at=$&held
+  let trip_half = v(trip_rst_n) - v(trip_supply)/2
+  if trip_reset_end gt 0.9*trip_supply_end
+    meas tran trip_v find v(trip_supply) when trip_half=0 rise=last
+    echo "trip_v = $&trip_v"
+  else
+    echo "trip_v = never"
+  end
 end
 
 * RST_N while the first supply is still below 0.6 V
@@ -53,10 +67,11 @@ meas tran below_time when v(vdda)=0.6 rise=1
 meas tran rst_low_max_v max v(rst_n) from=0 to=below_time
 echo "rst_low_max_v = $&rst_low_max_v"
 
-* static current once released, from the same transient
+* static current once released, over the last 50 us of the same transient
 if reset_end gt 0.9*supply_end
   let supply_current = -i(vramp)
-  meas tran idle_current avg supply_current from=1.3m to=1.4m
+  let idle_from = stop_time - 50u
+  meas tran idle_current avg supply_current from=$&idle_from to=$&stop_time
   let idle_na = idle_current*1e9
   echo "idle_na = $&idle_na"
 else

@@ -1,4 +1,4 @@
-hublume power: four dc inputs converted after power-up, analog supply and references, logic excluded
+hublume power: two dc inputs converted after power-up, analog supply and references, logic excluded
 
 .include spice/hublume_core.spice
 .include spice/hublume.spice
@@ -20,7 +20,8 @@ rcm vcm_src vcm 100
 vclk clk_src 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 
-* column: a new dc level, (k + 0.5) / 4 of the reference, at each falling edge of SAMPLE_OUT
+* column: 0.2 V, then 0.6 V from the falling edge of SAMPLE_OUT in the first frame, (k + 0.5) / 2
+* of the reference, so that the two frames average the reference's charge over the range
 .model column_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model column_out dac_bridge out_low=0 out_high=1
 .model column_invert d_inverter
@@ -29,13 +30,12 @@ acolin [sample_out cal_done] [sample_out_d cal_done_d] column_in
 acolclk sample_out_d next_d column_invert
 acol0 cal_done_d next_d null null select0_d select0_n column_toggle
 acol1 cal_done_d select0_n null null select1_d select1_n column_toggle
-acol2 cal_done_d select1_n null null select2_d select2_n column_toggle
-acolout [select2_d select1_d select0_d] [select2 select1 select0] column_out
-bcolumn column 0 v = vref * (2 * v(select1) + v(select0) + 0.5) / 4
+acolout [select1_d select0_d] [select1 select0] column_out
+bcolumn column 0 v = vref * (v(select0) + 0.5) / 2
 rfollower column vin 20k
 
-* the run ends 350 ns after the fifth frame starts, once the counter has passed four
-bwatch watch_src 0 v = v(select2) * (v(sample_out) > vddd/2)
+* the run ends 350 ns after the third frame starts, once the counter has passed two
+bwatch watch_src 0 v = v(select1) * (v(sample_out) > vddd/2)
 rwatch watch_src watch 500k
 cwatch watch 0 1p
 
@@ -62,9 +62,9 @@ stop when v(watch) > 0.5
 tran 100n 125u 0 $&tmax
 let half = v(vddd)[length(v(vddd)) - 1] / 2
 
-* four whole frames, from the first tracking edge after calibration
+* two whole frames, from the first tracking edge after calibration
 meas tran frame_start when v(sample_out)=$&half rise=1
-meas tran frame_end when v(sample_out)=$&half rise=5
+meas tran frame_end when v(sample_out)=$&half rise=3
 let window = frame_end - frame_start
 meas tran vdda_charge integ i(vdda) from=$&frame_start to=$&frame_end
 meas tran vref_charge integ i(vref) from=$&frame_start to=$&frame_end

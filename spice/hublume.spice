@@ -8,16 +8,17 @@
 xcore VIN VREF VCM VDDA VSS SAMPLE TOPSW EN D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 CLKC TRIM5 TRIM4 TRIM3
 + TRIM2 TRIM1 TRIM0 CAL OUT RST_N hublume_core
 
-* logic input cells
-xiclk CLK_I CLK VDDD VSS sg13g2_buf_1
+* logic input cells. The clock reaches the controller's bridge directly, with its pin load: an input
+* buffer there drove only the controller's model and cost about 45 time points an edge
 xiout OUT_I OUT VDDD VSS sg13g2_buf_1
 xirst RST_I RST_N VDDD VSS sg13g2_buf_1
+xwclk CLK VSS cparasitic c=3f
 
 * controller; d_cosim lists each port from its highest bit, so clk comes last and dout9 first
 .model logic_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 .model logic_out dac_bridge out_low=0 out_high={vddd}
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hublume_cosim.vvp"]
-ain [OUT_I RST_I CLK_I] [out_d rst_d clk_d] logic_in
+ain [OUT_I RST_I CLK] [out_d rst_d clk_d] logic_in
 actrl [out_d rst_d clk_d] [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d
 + dout1_d dout0_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d d9_d d8_d d7_d d6_d d5_d d4_d
 + d3_d d2_d d1_d d0_d sample_out_d dvalid_d cal_done_d cal_d clkc_d en_d topsw_d sample_d]
