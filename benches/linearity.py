@@ -10,13 +10,27 @@ DNL_LIMIT = 0.6
 RESOLUTION_LSB = 0.004
 
 
+def weights_part():
+    """The array's ac analysis, or the whole core's transient under signoff sim --at core_weights=1,
+    which compares the two."""
+    text = os.environ.get('SIGNOFF_CORE_WEIGHTS') or '0'
+    try:
+        flag = float(text)
+    except ValueError:
+        flag = None
+    if flag not in (0, 1):
+        raise SimulationError('core_weights reads %r, not 0 or 1' % text)
+    return 'weights' if flag else 'array'
+
+
 def main():
     arguments, folder, header, netlist = bench_setup('linearity', 'dnl and inl of the real-number model')
 
-    # with noise off, the comparator's offset and trim move every transition alike, so the
-    # linearity needs the core's weights alone
+    # with noise off, the comparator's offset and trim move every transition alike, and the top
+    # plate's parasitics outside the array scale every weight alike, so the linearity needs the
+    # array's weights alone
     try:
-        parameters, values = measure_parameters(folder, header, netlist, parts=('weights',),
+        parameters, values = measure_parameters(folder, header, netlist, parts=(weights_part(),),
                                                 options=arguments.option,
                                                 ceiling_divider=ceiling_divider(arguments))
         parameters_cpu = print_parameters(values)

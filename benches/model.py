@@ -1,11 +1,14 @@
 """Parameter run of the analog core and conversions on the real-number model with the controller."""
 import os
+import re
 import resource
 import subprocess
 import sys
 
 from spicerun import ROOT, SimulationError, bench_setup, compose, need, simulate
 
+ARRAY_DECK = os.path.join(ROOT, 'benches', 'model_array.sp')
+CORE_NETLIST = os.path.join(ROOT, 'spice', 'hublume_core.spice')
 WEIGHTS_DECK = os.path.join(ROOT, 'benches', 'model_weights.sp')
 NOISE_DECK = os.path.join(ROOT, 'benches', 'noise.sp')
 TRIM_DECK = os.path.join(ROOT, 'benches', 'model_trim.sp')
@@ -17,7 +20,8 @@ TRIM_CEILING = 1e-9
 BITS = 10
 FULL_CODE = 2 ** BITS - 1
 WEIGHTS = ['weight_d%d' % bit for bit in range(BITS)]
-PARTS = ('weights', 'noise', 'trim')
+PLATES = ['plate_b%d_ff' % plate for plate in range(BITS + 1)]
+PARTS = ('array', 'weights', 'noise', 'trim')
 
 
 def child_cpu():
@@ -33,7 +37,8 @@ def measure_parameters(folder, header, netlist, parts=PARTS, options=(), ceiling
     """Simulates the core's netlists and writes the model's parameters to folder/model_parameters.txt,
     one 'name = number' line each. Returns the file's path and the values.
 
-    parts: 'weights' (weights, tau and the top plate's capacitance, from the core), 'noise' (the
+    parts: 'array' (the weights and total weight from an ac analysis of the cdac alone), 'weights'
+    (weights, tau and the top plate's capacitance, from a transient of the whole core), 'noise' (the
     comparator's .noise estimate, which needs sg13g2_buf_2 in the bench's cells) and 'trim' (the
     untrimmed offset, trim step and cal shift of a comparator). Parameters left out keep the model's
     ideal values. Raises SimulationError when a run fails or prints no number."""
@@ -41,8 +46,16 @@ def measure_parameters(folder, header, netlist, parts=PARTS, options=(), ceiling
     if unknown or not parts:
         raise SimulationError('unknown parts of a parameter run: %s' % ', '.join(sorted(unknown)) if unknown
                               else 'a parameter run needs at least one part')
+    if 'array' in parts and 'weights' in parts:
+        raise SimulationError('a parameter run takes its weights from the array or from the core, not both')
     extra = ['.option %s' % text for text in options]
     values = {}
+
+    if 'array' in parts:
+        with open(CORE_NETLIST) as handle:
+            draws = core_draws(handle.read())
+        deck = ahead_of_array(compose(ARRAY_DECK, {}, header, netlist, extra), draws)
+        values.update(array_weights(simulate(deck, 'model_array', folder)))
 
     if 'weights' in parts:
         params = {'step_ceiling': '%.6g' % (WEIGHTS_CEILING / ceiling_divider)}
@@ -84,6 +97,68 @@ def print_parameters(values):
     cpu = child_cpu()
     print('cpu_parameters_s = %.1f' % cpu)
     return cpu
+
+
+def core_draws(text, cell='hublume_core', array='cdac'):
+    """The instances that stand ahead of the array in the core's netlist, renamed and with every node
+    on ground. ngspice draws each instance's mismatch in netlist order, so a deck that places these
+    ahead of its own array gives that array the units that the core's array gets from the same seed."""
+    lines = []
+    for line in text.splitlines():
+        line = re.sub(r'\s*=\s*', '=', line.strip())
+        if line.startswith('+') and lines:
+            lines[-1] += ' ' + line[1:].strip()
+        else:
+            lines.append(line)
+
+    inside = False
+    draws = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith('*'):
+            continue
+        keyword = words[0].lower()
+        if keyword == '.subckt':
+            inside = len(words) > 1 and words[1].lower() == cell
+            continue
+        if not inside:
+            continue
+        if keyword == '.ends':
+            break
+        positional = [word for word in words if '=' not in word]
+        if not keyword.startswith('x') or len(positional) < 3:
+            raise SimulationError('%s: %r stands ahead of the array and is not a subcircuit instance' % (cell, line))
+        if positional[-1].lower() == array:
+            return draws
+        nodes = ['0'] * (len(positional) - 2)
+        draws.append(' '.join(['xdraw_' + words[0][1:]] + nodes + [positional[-1]] +
+                              [word for word in words if '=' in word]))
+    raise SimulationError('%s holds no instance of %s' % (cell, array))
+
+
+def ahead_of_array(deck, lines, instance='xarray'):
+    """The deck with lines inserted ahead of its array's instance line."""
+    body = deck.splitlines()
+    found = [index for index, line in enumerate(body) if line.split()[:1] == [instance]]
+    if len(found) != 1:
+        raise SimulationError('the array deck has %d lines of %s, not one' % (len(found), instance))
+    body[found[0]:found[0]] = lines
+    return '\n'.join(body) + '\n'
+
+
+def array_weights(capacitances):
+    """The model's weights from each plate's capacitance to the top plate and the top plate's whole
+    capacitance, in one unit. D_k drives plate b(k+1), and b0 is the dummy."""
+    plates = need(capacitances, PLATES, 'model_array')
+    top, = need(capacitances, ['top_ff'], 'model_array')
+    for name, value in zip(PLATES, plates):
+        if not value > 0:
+            raise SimulationError('%s reads %g' % (name, value))
+    if not top > sum(plates):
+        raise SimulationError('the top plate\'s %g is not above its plates\' sum of %g' % (top, sum(plates)))
+    weights = {'weight_d%d' % bit: plates[bit + 1] / top for bit in range(BITS)}
+    weights['weight_total'] = sum(plates) / top
+    return weights
 
 
 def check_weights(values):
