@@ -22,6 +22,7 @@ FULL_CODE = 2 ** BITS - 1
 WEIGHTS = ['weight_d%d' % bit for bit in range(BITS)]
 PLATES = ['plate_b%d_ff' % plate for plate in range(BITS + 1)]
 PARTS = ('array', 'weights', 'noise', 'trim')
+CORE_PARTS = ('weights', 'noise', 'trim')
 
 
 def child_cpu():
@@ -33,7 +34,7 @@ def ceiling_divider(arguments):
     return float(os.environ.get('SIGNOFF_CEILING_DIVIDER') or arguments.ceiling_divider)
 
 
-def measure_parameters(folder, header, netlist, parts=PARTS, options=(), ceiling_divider=1.0):
+def measure_parameters(folder, header, netlist, parts=CORE_PARTS, options=(), ceiling_divider=1.0):
     """Simulates the core's netlists and writes the model's parameters to folder/model_parameters.txt,
     one 'name = number' line each. Returns the file's path and the values.
 

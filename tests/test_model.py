@@ -6,7 +6,7 @@ from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'benches'))
 from linearity import weights_part
-from model import PLATES, SimulationError, ahead_of_array, array_weights, core_draws, measure_parameters
+from model import PLATES, WEIGHTS, SimulationError, ahead_of_array, array_weights, core_draws, measure_parameters
 from weights_compare import largest, read_run, run_key, weight_differences
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'cases')
@@ -95,7 +95,42 @@ class ArrayWeights(unittest.TestCase):
             array_weights(values)
 
 
+def printed(deck, name, folder):
+    """What each part's deck prints, for a parameter run without ngspice."""
+    values = {'model_weights': dict({name: weight for name, weight in zip(WEIGHTS, IDEAL)},
+                                    weight_total=0.97, tau_ns=137.0, top_capacitance_pf=7.0),
+              'model_array': capacitances([512, 256, 128, 64, 32, 16, 8, 4, 2, 1, 1]),
+              'model_noise': {'input_uv_rms': 91.0},
+              'model_trim': {'offset_mv': -0.75, 'trim_step_mv': 1.26, 'cal_shift_mv': 0.55}}
+    return values[name]
+
+
 class Parts(unittest.TestCase):
+    def run_parts(self, parts=None):
+        arguments = {} if parts is None else {'parts': parts}
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch('model.compose', return_value='title\nxarray top b 0 cdac\n.end\n'), \
+                mock.patch('model.simulate', side_effect=printed) as simulate, \
+                mock.patch.dict(os.environ, {'SIGNOFF_TEMP': '27'}):
+            path, values = measure_parameters(folder, 'header.spice', 'cells.spice', **arguments)
+            with open(path) as handle:
+                written = handle.read()
+        return [call.args[1] for call in simulate.call_args_list], values, written
+
+    def test_default_is_the_whole_core(self):
+        runs, values, written = self.run_parts()
+        self.assertEqual(runs, ['model_weights', 'model_noise', 'model_trim'])
+        self.assertEqual(values['weight_d9'], 0.5)
+        self.assertEqual(values['offset_v'], -0.75e-3)
+        self.assertIn('noise_uv_rms = 91\n', written)
+
+    def test_array_alone(self):
+        runs, values, written = self.run_parts(('array',))
+        self.assertEqual(runs, ['model_array'])
+        self.assertAlmostEqual(values['weight_d9'], 512 / (1024 + 150 / 6.3))
+        self.assertEqual(sorted(values), sorted(WEIGHTS + ['weight_total']))
+
+
     def test_weights_from_array_and_core_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(SimulationError):

@@ -88,3 +88,6 @@ In Icarus 12, a `case` on a string variable stops with "%cmp/u operand width mis
 
 ## Controller missing from command benches in a clone under capitals
 A clean clone at a path with a capital letter ran every offset and agreement deck without its controller: ngspice lowercases the d_cosim model's sim_args, so "Unable to open input file" followed, the XSPICE instance ran with no inputs or outputs, and ngspice exited normally. The agreement bench found no code and failed, and the offset runs had no comparator clock. Decks that signoff runs were not touched, because signoff links the program into each run folder itself. benches/spicerun.py now does the same for the command benches, and a log that says the controller did not load fails the run.
+
+## The core's transient read the MSB heavy
+Read from the whole core's transient, the MSB weighed 0.004 to 0.010 LSB more, against the other bits, than the same units read from the cdac alone, and the linearity bench's worst DNL, at code 511, was up to 0.020 LSB larger (0.410 against 0.391 LSB at tt, seed 18). The weights deck reads each bit as the top plate's rise from about 0.36 V with that bit's plate alone high, 0.39 V for the MSB, and the comparator's input capacitance changes over that swing. A copy of the core without the comparator read the MSB within 0.0005 LSB of the array. A conversion decides with VX at the comparator's trip, where the charge on its input is the same at every decision, so this capacitance does not move the transitions. The linearity bench now reads its weights from an .ac analysis of the cdac alone (doc/model.md).
