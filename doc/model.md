@@ -60,7 +60,7 @@ The trim bisections use a separate comparator instance of the same seed, so V_os
 
 In the array deck each bottom plate's current is its capacitance C_k to the top plate, and the top plate's current gives the top plate's whole capacitance C_A, so w_k = C_k/C_A and w_T is the sum of the eleven plates over C_A. At tt, seed 1, C_A reads 6621.6 fF: 1024 units of about 6.32 fF and the cell's own 150 fF wire estimate.
 
-ngspice draws each instance's mismatch in netlist order, so the cdac alone under a seed would take other draws than the core's array under the same seed (the one-unit plate was 1.3% apart at tt, seed 1). benches/model.py therefore reads the instances that precede the array in spice/hublume_core.spice (the sample switches and the drivers) and places them ahead of the array with every node on ground. A seed then gives the array the same units as in the core, and the linearity bench judges the same 90 arrays as before.
+ngspice draws each instance's mismatch in netlist order, so the cdac alone under a seed would take other draws than the core's array under the same seed (the one-unit plate 0.8% apart at tt, seed 1, where a unit's sigma is 0.5%). benches/model.py therefore reads the instances that precede the array in spice/hublume_core.spice (the sample switches and the drivers) and places them ahead of the array with every node on ground. A seed then gives the array the same units as in the core, and the linearity bench judges the same 90 arrays as before.
 
 The array leaves out what the core adds to the top plate (the top switch's junctions, the comparator's input and the 20 fF wire estimate) and the drivers. The added capacitance scales every weight alike, which the transition levels do not see, and the drivers' on-resistance does not enter once the plates have settled. The linearity bench with `--at core_weights=1` runs the weights part instead, and benches/weights_compare.py sets two such runs side by side, with each weight taken over the sum of the ten and given in LSB of the 1023-LSB range. Runs of 2026-12-21, all 30 seeds at each corner (`signoff sim signoff/hublume.toml linearity --corner tt,slow,fast -j 3`, once with `--at core_weights=1`):
 
@@ -77,6 +77,8 @@ The slow and fast corners scale every unit of the array alike, so a seed gives t
 ### Weights of the whole core
 
 The weights part reads the charge steps of the top plate, not an .ac analysis, because the core's operating point needs gmin stepping at every corner (about 350 iterations at tt, 3.4 ms each) and fails gmin and source stepping alike at slow. Each bit rises as the bit above it falls, and the eleven steps are chained from D9 down; their sum, which is zero for exact steps, gives the top plate's drift over a step (−0.4 µV at tt), which is taken off. At tt the chained weights agree with an .ac analysis of the same core (top switch open, 10 kHz, run once while the deck was written) within 5e-6, 0.005 LSB, for every bit.
+
+top_capacitance_pf is the charge into VIN over weight_total, so it holds the bottom plates' own parasitics and the sample switches' junctions as well as the top plate: 7.04 pF at tt, against 6.66 pF from the array's plates (6.47 pF, seed 1) over the core's weight_total. It sets only kT/C_T, 24.3 µV rms where 6.66 pF would give 25.0 µV, beside the comparator's 91 µV.
 
 The run takes about 1110 time points at tt, and about 60 of them go to each of the eleven bit steps, mostly within 50 ns of the drivers' edges. Four cheaper settings were each run once at tt for seed 1 on 2026-12-21 and none was taken:
 
