@@ -144,7 +144,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
    * - P3
      - The photodiode deck with power-up, calibration and then a 200 us integration ran past 300 us of simulated time on the whole circuit.
      - moderate (CI time)
-     - The converter powers up at 130 us while the pixels integrate. The column steps dark, bright, then parks on dark until the integration has ended, then 1 nA and 2 nA, at the falling edges of SAMPLE_OUT, so that the 1 nA frame samples after the integration has ended at every corner. A shorter variant without the parked frame (power-up at 122 us) stopped with a time step too small at typical and slow (doc/failures.md) and was withdrawn.
+     - The converter powers up at 135 us while the pixels integrate. The column steps dark, bright, then parks on bright until the integration has ended, then 1 nA and 2 nA, at the falling edges of SAMPLE_OUT, so that the 1 nA frame samples after the integration has ended at every corner. A shorter variant without the parked frame (power-up at 122 us) stopped with a time step too small at typical and slow (doc/failures.md) and was withdrawn.
      - photodiode deck; tests/test_photodiode.py (a frame sampled before the integration ended fails)
      - changed in the bench
    * - P4
@@ -178,7 +178,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - trim deck at fast 70 C with four samples; resolve and replay decks
      - fixed: the four samples untrimmed -5.53 to -3.34 mV, range +49.7 to +51.8 / -40.9 to -46.0 mV, all trimmable; resolve 65.6 to 76.1 ns at tt, slow and fast (single runs). The specification judges offset over mismatch at slow only, so no row covers the fast corner's mismatch
    * - P9
-     - Crossed corners (issue 5): sf and fs at 1.0 V 0 C and 1.3 V 70 C, ss at 1.0 V 70 C, ff at 1.0 V 0 C, and ss and ff against fast and slow passives; each block's shortest bench once, outside CI (sweeps/crossed.toml, make crossed).
+     - Crossed corners: sf and fs at 1.0 V 0 C and 1.3 V 70 C, ss at 1.0 V 70 C, ff at 1.0 V 0 C, and ss and ff against fast and slow passives; each block's shortest bench once, outside CI (sweeps/crossed.toml, make crossed).
      - check
      - none needed so far
      - make crossed: por at three ramps, trim, resolve, replay and startup at each crossing

@@ -35,11 +35,13 @@ def synthetic(frames, first=60e-6):
 
 
 class Levels(unittest.TestCase):
-    def test_levels_are_bin_centres_of_eighths(self):
+    def test_levels_lie_on_code_transitions(self):
         levels = input_levels(0.8)
         self.assertEqual(len(levels), 8)
         self.assertAlmostEqual(levels[0], 0.05)
         self.assertAlmostEqual(levels[7], 0.75)
+        for index, level in enumerate(levels):
+            self.assertAlmostEqual(level / (0.8 / 1024), 64 + 128 * index)
 
 
 class TransistorCodes(unittest.TestCase):
