@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-
 CELLS := sample_switch top_switch cdac cdac_driver comparator por
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout photodiode converge crossed crossed-por crossed-comparator crossed-startup ladder model-sweep test check clean
+.PHONY: all cells rtl layout photodiode converge crossed crossed-por crossed-comparator crossed-startup ladder model-sweep logic-cells test check clean
 
 all: cells rtl layout
 
@@ -43,8 +43,9 @@ build/layout/comparator.spice: build/layout/comparator.gds layout/extract.tcl la
 photodiode: all
 	signoff sim signoff/hublume.toml photodiode --corner tt
 
-# the replay deck under the adopted options and under reltol 1e-6 with a quarter of the step
-# ceiling, run side by side and compared decision by decision; not part of make check
+# the replay deck under the adopted options and under reltol 1e-6, xtrtol 1 and pure trapezoidal
+# integration with a quarter of the step ceiling, run side by side and compared decision by
+# decision; not part of make check
 CONVERGE_CORNER ?= fast
 
 converge: all
@@ -52,7 +53,8 @@ converge: all
 	signoff sim signoff/hublume.toml replay --corner $(CONVERGE_CORNER) -j 1 \
 	  --out build/converge/adopted > build/converge/adopted.txt 2>&1 & \
 	signoff sim signoff/hublume.toml replay --corner $(CONVERGE_CORNER) -j 1 \
-	  --out build/converge/tightened -D reltol=1e-6 --at tmax=25n > build/converge/tightened.txt 2>&1 & \
+	  --out build/converge/tightened -D reltol=1e-6 -D xtrtol=1 -D xmu=0.5 --at tmax=25n \
+	  > build/converge/tightened.txt 2>&1 & \
 	wait
 	$(PYTHON) benches/converge.py build/converge/adopted build/converge/tightened
 
@@ -81,13 +83,19 @@ ladder: all
 
 LADDER_SEEDS ?= 14,19
 
-# the linearity bench with 300 seeds at each corner, about 900 runs of half a core-minute; outside CI
+# the linearity bench with 300 seeds at each corner, about 900 runs of 5 to 10 s; outside CI
 MODEL_SEEDS ?= 300
 MODEL_CORNERS ?= tt,slow,fast
 
 model-sweep: all
 	signoff sim signoff/hublume.toml linearity --corner $(MODEL_CORNERS) --samples $(MODEL_SEEDS) -j 3 \
 	  --out build/model-sweep > build/model-sweep.txt 2>&1; status=$$?; cat build/model-sweep.txt; exit $$status
+
+# the controller's flip-flop and gate on transistors at ss below 1.08 V, the kit's lowest Liberty
+# supply, beside the same cells at the slow Liberty's own 1.08 V; outside CI
+logic-cells:
+	signoff sim sweeps/logic_cells.toml logic_cells --corner slow --at vdd=1.0,1.08 --at temp=0,70,125 \
+	  --out build/logic-cells
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

@@ -58,9 +58,10 @@ def main():
         time, columns = read_columns(os.path.join(folder, 'agreement.txt'), NAMES)
         transistor = transistor_codes(time, columns)
 
-        # the model with this corner's parameters, noise off as in the transient
-        parameters, values = measure_parameters(folder, header, netlist, options=arguments.option,
-                                                ceiling_divider=divider)
+        # the model with this corner's parameters, noise off as in the transient, so without the
+        # .noise part
+        parameters, values = measure_parameters(folder, header, netlist, parts=('weights', 'trim'),
+                                                options=arguments.option, ceiling_divider=divider)
         print_parameters(values)
         model, trim = convert(folder, parameters, levels)
         difference, level = worst_difference(transistor, model)
