@@ -43,9 +43,8 @@ build/layout/comparator.spice: build/layout/comparator.gds layout/extract.tcl la
 photodiode: all
 	signoff sim signoff/hublume.toml photodiode --corner tt
 
-# the replay deck under the adopted options and under reltol 1e-6, xtrtol 1 and pure trapezoidal
-# integration with a quarter of the step ceiling, run side by side and compared decision by
-# decision; not part of make check
+# the replay deck under the adopted options and under reltol 1e-6 with a quarter of the step
+# ceiling, run side by side and compared decision by decision; not part of make check
 CONVERGE_CORNER ?= fast
 
 converge: all
@@ -53,8 +52,7 @@ converge: all
 	signoff sim signoff/hublume.toml replay --corner $(CONVERGE_CORNER) -j 1 \
 	  --out build/converge/adopted > build/converge/adopted.txt 2>&1 & \
 	signoff sim signoff/hublume.toml replay --corner $(CONVERGE_CORNER) -j 1 \
-	  --out build/converge/tightened -D reltol=1e-6 -D xtrtol=1 -D xmu=0.5 --at tmax=25n \
-	  > build/converge/tightened.txt 2>&1 & \
+	  --out build/converge/tightened -D reltol=1e-6 --at tmax=25n > build/converge/tightened.txt 2>&1 & \
 	wait
 	$(PYTHON) benches/converge.py build/converge/adopted build/converge/tightened
 

@@ -14,7 +14,7 @@ CONFIG = os.path.join(ROOT, 'signoff', 'hublume.toml')
 CELLS = {'offset': ['comparator', 'top_switch'], 'trim': ['comparator']}
 SETTINGS = {
     'signoff': [],
-    'tight': ['--option', 'reltol=1e-6 xtrtol=1 xmu=0.5', '--ceiling-divider', '4'],
+    'tight': ['--option', 'reltol=1e-6', '--ceiling-divider', '4'],
 }
 
 

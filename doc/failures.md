@@ -91,3 +91,6 @@ A clean clone at a path with a capital letter ran every offset and agreement dec
 
 ## The core's transient read the MSB heavy
 Read from the whole core's transient, the MSB weighed 0.004 to 0.010 LSB more, against the other bits, than the same units read from the cdac alone, and the linearity bench's worst DNL, at code 511, was up to 0.020 LSB larger (0.410 against 0.391 LSB at tt, seed 18). The weights deck reads each bit as the top plate's rise from about 0.36 V with that bit's plate alone high, 0.39 V for the MSB, and the comparator's input capacitance changes over that swing. A copy of the core without the comparator read the MSB within 0.0005 LSB of the array. A conversion decides with VX at the comparator's trip, where the charge on its input is the same at every decision, so this capacitance does not move the transitions. The linearity bench now reads its weights from an .ac analysis of the cdac alone (doc/model.md).
+
+## Truncation tolerance put back for the whole converter
+ngspice cuts trtol from 7 to 1 in any deck that holds XSPICE devices, and `xtrtol=7` in the sign-off options puts it back. On the whole converter it took 0.70 of the time points of the adopted settings, and the replay deck gave the same decisions at every corner (margins within 0.5 uV). In the first set of twelve whole-converter runs under it, though, the agreement runs at tt and slow and the startup run at tt on the 100 us ramp stopped with "timestep too small" in a comparator evaluation, with CLKC ringing from step to step as trapezoidal integration does on a stiff node. With `xmu=0.45`, which damps that ringing, the agreement runs completed with the adopted settings' codes, but the startup run at slow on the 100 us ramp stopped the same way at a trim decision 0.05 mV from balance. The option was withdrawn: the adopted settings keep ngspice's trtol of 1 wherever an XSPICE device is present.
