@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from frames import READ_DELAY, MeasureError as WaveError, level_at, logic_at, read_columns
 from offset_measure import (CODE_STEP_MV, CODE_ZERO_MV, FULL_CODE, MeasureError, check_level, noise_gain,
-                            search_trip, shift_response)
+                            noise_transconductance, search_trip, shift_response)
 from spicerun import ROOT, SimulationError, bench_setup, compose, need, simulate
 
 NOISE_DECK = os.path.join(ROOT, 'benches', 'noise.sp')
@@ -35,7 +35,7 @@ OFFSET_LIMIT_MV = 1.2
 NOISE_RANGE = 8.0
 
 WAVES = ['vddd', 'out', 'noise', 'trim5', 'trim4', 'trim3', 'trim2', 'trim1', 'trim0',
-         'cal', 'topsw', 'clkc', 'vx', 'inp', 'inn', 'vcm', 'dip', 'din', 'latchp', 'latchn',
+         'cal', 'topsw', 'clkc', 'vx', 'inn', 'vcm', 'dip', 'din', 'latchp', 'latchn',
          'cm_ref', 'inn_src', 'code', 'held', 'dout', 'dvalid']
 TRIM = ['trim5', 'trim4', 'trim3', 'trim2', 'trim1', 'trim0']
 
@@ -185,12 +185,12 @@ def main():
         # calibration noise of this corner and sample
         start = child_cpu()
         noise = simulate(compose(NOISE_DECK, {}, header, netlist, options), 'noise', folder)
-        noise_uv, = need(noise, ['input_uv_rms'], 'noise')
-        if not noise_uv > 0:
-            raise SimulationError('the .noise run gave %g uV rms' % noise_uv)
+        noise_uv, current_na = need(noise, ['input_uv_rms', 'output_na_rms'], 'noise')
+        siemens = noise_transconductance(noise_uv, current_na)
         print('calibration noise: %.1f uV rms a decision, a .noise estimate of the first stage at mid-evaluation'
               % noise_uv)
         print('noise_estimate_uv_rms = %.4g' % noise_uv)
+        print('noise_current_na_rms = %.4g' % current_na)
         print('cpu_noise_s = %.1f' % (child_cpu() - start))
 
         # calibration with noise, then one conversion that searches the trip; the nominal run adds a
@@ -202,7 +202,8 @@ def main():
         noise_zero = NOISE_RANGE * sigma / 2
         params = {'step_ceiling': '%.6g' % ceiling, 'code_step': '%.6g' % (CODE_STEP_MV * 1e-3),
                   'code_zero': '%.6g' % (CODE_ZERO_MV * 1e-3), 'noise_step': '%.6g' % (noise_step * 1e-3),
-                  'noise_zero': '%.6g' % (noise_zero * 1e-3)}
+                  'noise_zero': '%.6g' % (noise_zero * 1e-3),
+                  'noise_siemens': '%.6g' % siemens}
         trim_draws = list(np.random.default_rng(seed).normal(0.0, sigma, len(TRIM_DECISIONS)))
         swing = SPREAD_SWING * sigma
         frames = [search_frame()]

@@ -1,7 +1,7 @@
 Hublume comparator offset after power-up calibration, searched by the controller's own conversion
 
-* benches/offset.py runs this deck: it sets step_ceiling, stop_time and the scales of the codes,
-* and writes the sources vcm_src, draws, search_gate, fixed_gate, noise_gate, dither and hold for
+* benches/offset.py runs this deck: it sets step_ceiling, stop_time, the scales of the codes and
+* the noise's transconductance, and writes the sources vcm_src, draws, search_gate, fixed_gate, noise_gate, dither and hold for
 * the frames that it measures
 
 * reltol 1e-5: at 1e-4 single samples stopped with a time step too small at the onset of the
@@ -31,9 +31,12 @@ xtop vx vcm topsw vdda 0 top_switch
 xcdac vx 0 cap_cmim w=65.6e-6 l=65.6e-6 m=1
 
 * comparator noise: the calibration's draws, one a decision, changed in precharge and held through
-* the evaluation. in a noise frame the controller's code sets it instead, 8 sigma over the codes
+* the evaluation. in a noise frame the controller's code sets it instead, 8 sigma over the codes.
+* v(noise) is input-referred; it enters as a differential current between the first stage's
+* outputs, scaled by the transconductance that the .noise run refers its drain-current noise with,
+* so that a decision tests that referral
 bnoise_src noise 0 v = v(draws) + v(noise_gate) * ({noise_step} * v(code) - {noise_zero})
-bnoise inp vx v = v(noise)
+bnoise xdut.dip xdut.din i = {noise_siemens} / 2 * v(noise)
 
 * inn through its own 100 ohm and 1 pf. in a search frame the controller's code sets it, 10 uv a
 * code and 5.12 mv at code 0, so the conversion settles on the trip. in a noise frame the code of
@@ -50,7 +53,7 @@ binn inn_src 0 v = v(cm_ref) + v(search_gate) * ({code_zero} - {code_step} * v(c
 rinn inn_src inn 100
 xcinn inn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
-xdut inp inn clkc trim5 trim4 trim3 trim2 trim1 trim0 cal out vdda 0 comparator
+xdut vx inn clkc trim5 trim4 trim3 trim2 trim1 trim0 cal out vdda 0 comparator
 
 * controller with the kit's cells as its i/o, except the clock. the controller takes it from the
 * 100 ohm source, because the kit's input buffer drove only the controller's model and cost about
@@ -97,7 +100,7 @@ aout_held [held9_d held8_d held7_d held6_d held5_d held4_d held3_d held2_d held1
 
 .control
 set num_threads=1
-save vddd out noise trim5 trim4 trim3 trim2 trim1 trim0 cal topsw clkc vx inp inn vcm
+save vddd out noise trim5 trim4 trim3 trim2 trim1 trim0 cal topsw clkc vx inn vcm
 + xdut.dip xdut.din xdut.latchp xdut.latchn cm_ref inn_src code held dout dvalid
 tran 10n $&stop_time 0 $&step_ceiling uic
 
@@ -112,7 +115,7 @@ if reached lt stop_time - 1e-9
   quit 1
 end
 wrdata offset_waves v(vddd) v(out) v(noise) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ v(cal) v(topsw) v(clkc) v(vx) v(inp) v(inn) v(vcm) v(xdut.dip) v(xdut.din) v(xdut.latchp) v(xdut.latchn)
++ v(cal) v(topsw) v(clkc) v(vx) v(inn) v(vcm) v(xdut.dip) v(xdut.din) v(xdut.latchp) v(xdut.latchn)
 + v(cm_ref) v(inn_src) v(code) v(held) v(dout) v(dvalid)
 rusage time
 quit 0

@@ -55,6 +55,15 @@ def noise_gain(high_mv, low_mv, flip_high_mv, flip_low_mv):
     return (high_mv - low_mv) / (flip_low_mv - flip_high_mv)
 
 
+def noise_transconductance(input_uv, output_na):
+    """Siemens that turn an input-referred noise draw into the first stage's differential drain
+    current, from the .noise run's weighted input and output noise."""
+    for value, unit in ((input_uv, 'uV'), (output_na, 'nA')):
+        if not isinstance(value, float) or math.isnan(value) or not value > 0:
+            raise MeasureError('the .noise run gave %r %s rms' % (value, unit))
+    return output_na * 1e-9 / (input_uv * 1e-6)
+
+
 def shift_response(offset_mv, shifted_mv):
     if math.isnan(offset_mv) or math.isnan(shifted_mv):
         raise MeasureError('an offset is missing')

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'
 from frames import MeasureError as WaveError
 from offset import (DECISION_READ, LEVEL_READ, NOISE_READ, WAVES, decision_times, noise_frame, read_frames,
                     search_frame, stimulus, stop_time, valid_time)
-from offset_measure import MeasureError, noise_gain, search_trip, shift_response
+from offset_measure import MeasureError, noise_gain, noise_transconductance, search_trip, shift_response
 
 
 def convert(trip, step=0.01, zero=5.12):
@@ -125,6 +125,21 @@ class Gain(unittest.TestCase):
     def test_missing_flip_fails(self):
         with self.assertRaises(MeasureError):
             noise_gain(0.1, -0.1, float('nan'), 0.1)
+
+
+class Transconductance(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertAlmostEqual(noise_transconductance(97.968, 2.0127), 20.545e-6, delta=0.001e-6)
+        self.assertAlmostEqual(noise_transconductance(50.0, 2.0), 40e-6)
+
+    def test_swapped_figures_differ(self):
+        self.assertGreater(noise_transconductance(2.0, 100.0) / noise_transconductance(100.0, 2.0), 1000)
+
+    def test_missing_or_garbled_fails(self):
+        for input_uv, output_na in ((float('nan'), 2.0), (97.0, float('nan')), (0.0, 2.0), (97.0, -2.0),
+                                    ('97', 2.0), (97.0, None)):
+            with self.assertRaises(MeasureError):
+                noise_transconductance(input_uv, output_na)
 
 
 class Shift(unittest.TestCase):
