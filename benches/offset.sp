@@ -18,8 +18,9 @@ Hublume comparator offset after power-up calibration, searched by the controller
 .ic v(out)=0
 
 .param release=2.2u
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* supplies rise in 200 ns: a step from rest stopped sample 2 at fast at its first time point
+vdda vdda 0 pwl(0 0 200n {vdd})
+vddd vddd 0 pwl(0 0 200n {vddd})
 vclk clk_src 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 100
 vrst rst_n 0 pwl(0 0 {release} 0 {release+10n} {vddd})
