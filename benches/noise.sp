@@ -9,6 +9,8 @@ Comparator input-referred noise, an estimate from .noise at the mid-evaluation p
 * integration settings as in the trim testbench; the default
 * sparse solver is kept because klu breaks .noise
 .option method=gear trtol=1 abstol=1e-14
+.param tmax=1n
+.csparam tmax={tmax}
 .nodeset v(out)=0
 
 vdda vdda 0 {vdd}
@@ -52,7 +54,7 @@ set num_threads=1
 save v(clk) v(xdut.dip) v(xdut.din) v(xdut.latchp) v(xdut.latchn) v(vdda)
 
 * integration window: clock edge to the first latch output reaching a tenth of the supply
-tran 1n 300n 0 1n
+tran 1n 300n 0 $&tmax
 let supply = v(vdda)[0]
 let latch_sum = v(xdut.latchp) + v(xdut.latchn)
 let stage_mean = (v(xdut.dip) + v(xdut.din))/2
