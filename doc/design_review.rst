@@ -219,6 +219,24 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - flow/run.py counts every other rule in violations and prints the density rules apart, by name, as density_violations; they are judged where the macro sits in a filled die
      - flow bench
      - open, on the pending list (flow-density)
+   * - R23
+     - The comparator's noise figure, which also sizes the offset bench's injected noise and the model's, came from a hand-written copy of the first stage (w=4u ng=2 with its own tail switch) and not from the extraction that every other comparator bench simulates.
+     - moderate (a figure's source)
+     - The noise deck holds the comparator instance itself: sense sources hold its DIP and DIN at the mid-evaluation voltage with the clock high, and the differential drain-current noise is referred to INP, which the analysis drives through 1 ohm in place of the transient's 1 G. The window weighting and the label of an estimate are kept. A small deck first showed that a top-level source on xdut.dip holds the subcircuit's own node.
+     - noise deck at tt, slow and fast (stretch row comparator_noise); the same under reltol 1e-6 and a quarter of the step ceiling
+     - fixed: 91.62, 97.97 and 94.84 uV rms at tt, slow and fast against 91.20, 97.41 and 94.33 uV from the copy (single runs of the noise deck, 2026-12-21). The extraction's pair and tail have the copy's sizes, and both give 26.4 uS of differential transconductance at tt and densities within 0.4% of each other up to 30 MHz. With the drains held, the wiring capacitance on DIP and DIN and the trim bank's capacitors carry no signal current and enter only through the window, which both runs take from the same transient of the comparator. The rise of 0.5% comes from the trim drivers (the TRIMB5 inverter and the TRIM4 and TRIM5 buffers), whose drain noise couples through the bank's MOS capacitors into the held outputs above 30 MHz (3.5% more density at 100 MHz, 29% at 316 MHz), where the window weights little. Tightened: 91.61, 97.93 and 94.83 uV. The model's spectrum bench carries the new figure with the same SNDR (60.759, 60.654 and 60.731 dB)
+   * - R24
+     - offset_decision_spread was 1 by construction: the noise entered as an ideal source in series with INP, so the two draws that flip the decision lay exactly one input step apart whatever the .noise figure, and the row could not fail.
+     - moderate (a check that cannot fail)
+     - Each draw enters as a differential current between DIP and DIN, the draw times half the transconductance with which the .noise run refers its drain-current noise (its weighted output current over its input-referred figure), and INP sits on the top plate. The ratio then compares the .noise referral with what a decision sees. The planted fault offset_noise_gain (tests/faults/offset_noise_gain.patch) doubles the injected current.
+     - offset bench at slow, 0 C and 70 C; fault offset_noise_gain
+     - built: 1.076 at 0 C (flips -89.2 and +93.0 uV against 97.97 uV) and 1.062 at 70 C (-110.2 and +108.4 uV against 116.1 uV), and 1.067 at both under reltol 1e-6 with a quarter of the step ceiling (signoff sim of the offset bench at slow, 2026-12-21). The first stage's outputs start to fall about 3.5 ns after the clock's mid-swing (the noise deck's transient at slow), so the pair conducts for 94% of the 56.3 ns window that the estimate assumes while the injected current acts through all of it, in line with the 6 to 8% excess. The patched copy fails the row: 2.133 at slow 0 C and at 70 C (signoff sim of the offset bench on a copy of ddd38a4 with the patch, nominal sample, 2026-12-21 08:30). The fault reruns the two nominal runs, about 2.4 core-minutes
+   * - R25
+     - At fast the converter's trip sat +0.93 to +1.69 mV above the top plate's balance in every conversion of the photodiode run (0 V read 2, 0.2 V read 257, 0.4 V read 513), while the calibration decided with VX 0.41 to 0.55 mV above VCM, drifting about 27 uV a microsecond. The trim step at fast is 1.5 mV and no offset row ran at fast.
+     - serious (margin at fast)
+     - Project row offset_calibrated_fast holds ten mismatch samples at fast to 1.2 mV each. The conversion offset of the nominal comparator at fast splits into (a) the trim's rounding, +0.64 mV, (b) the top plate's state, 0.00 +-0.03 mV, and (c) leakage of the floating top plate, +0.19 to +0.43 mV. For (a), the offset bench brackets the trip at trim code 31 between +1.017 and +1.079 mV of VX - INN, and the calibration's last decision saw VX - VCM = +0.409 mV. For (b), the first stage's differential (DIN - DIP when their mean falls through 1.0 V) against VX - VCM in the converter lies within 0.03 mV of the offset bench's, and the top switch's opening step is +0.544 to +0.552 mV in conversion against +0.545 mV in calibration. For (c), the input pair's gate current in evaluation (385 pA at VX = VCM, 4.5 nA at VCM + 0.4 V, DC at ff, 1.3 V, 70 C) drains VX while the pair's channel sits at VSS after each decision: 0.136 mV by the last trim decision, 0.33, 0.57 and 0.35 mV by the last decisions of 0.2, 0 and 0.4 V, most at 0 V, where the first trials lift VX by 389 and 194 mV. The shares add up to the codes read.
+     - offset bench at fast, ten samples and the nominal run; one whole-converter run at fast (power-up with 10 us ramps, then 0.4, 0 and 0.2 V, comparator nodes saved); DC gate current of the extracted comparator
+     - open. offset_calibrated_fast met: -0.485 to +0.635 mV over the ten samples, the same under reltol 1e-6 with a quarter of the step ceiling in samples 1 and 2 (signoff sim of the offset bench at fast, 2026-12-21). The converter's offset at fast is 0.85, 1.07 and 0.83 mV (1.1 to 1.4 LSB) at 0.4, 0 and 0.2 V (codes 513, 2 and 257; whole-converter run at fast, 2026-12-21 08:34). With the 1.40 mV step the rounding alone can take 0.70 mV, so 1 LSB at every sample needs the leakage share below about 0.08 mV. The controller cannot move the calibration closer to the conversion's decisions without changing the 32-clock wait or the 56-clock start-up. The lever is in the drawn comparator: opening the first stage's tail once the output latch has decided keeps the pair's channel near 0.33 V instead of VSS for the last 420 ns of each evaluation, which at these gate currents cuts the leakage share several times; a smaller input pair cuts it in proportion to its area. Neither is made. The trim deck's trips at fast read 3.9 mV low, because its INP is set through 1 G and the pair's gate passes 3.9 pA in precharge, so the shares use the offset bench
 
 
 Convergence ladder

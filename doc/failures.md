@@ -88,3 +88,15 @@ In Icarus 12, a `case` on a string variable stops with "%cmp/u operand width mis
 
 ## Controller missing from command benches in a clone under capitals
 A clean clone at a path with a capital letter ran every offset and agreement deck without its controller: ngspice lowercases the d_cosim model's sim_args, so "Unable to open input file" followed, the XSPICE instance ran with no inputs or outputs, and ngspice exited normally. The agreement bench found no code and failed, and the offset runs had no comparator clock. Decks that signoff runs were not touched, because signoff links the program into each run folder itself. benches/spicerun.py now does the same for the command benches, and a log that says the controller did not load fails the run.
+
+## Noise estimate taken from a copy of the first stage
+The noise deck held a hand-written pair (w=4u ng=2) with its own tail switch at mid-evaluation, so the figure that sizes the offset bench's noise and the model's did not come from the drawn comparator. The deck now holds the extracted comparator's own DIP and DIN at the mid-evaluation voltage through sense sources, with the clock high, and refers their differential current noise to INP. The pair and tail are the copy's sizes, so the figure moved by 0.5%, the trim drivers' noise coupled through the bank's MOS capacitors above 30 MHz.
+
+## Decision spread was 1 by construction
+The offset bench injected its noise as an ideal source in series with INP, so the two draws that flip the decision at inputs one sigma either side of the trip always lay exactly one input step apart, and offset_decision_spread read 1.00 whatever the .noise figure. The noise now enters as a differential current between DIP and DIN, sized by the transconductance that the .noise run refers with, so the row compares that referral with what a decision sees. It reads 1.06 to 1.08 at slow, and 2.13 on a copy whose injected current is doubled (planted fault offset_noise_gain).
+
+## Offset deck stopped at its first time point at fast
+Sample 2 at ff, 1.3 V, 70 C stopped with "Timestep too small; initial timepoint" in every run, because the supplies stepped to 1.3 V at time zero on a circuit started from rest (uic). The deck's supplies now rise in 200 ns. The nine other samples at fast and the slow samples that were rerun gave the same trim codes and offsets as before.
+
+## Top plate drained by the input pair's gate current at fast
+At ff, 1.3 V, 70 C the converter read one code high at 0.2 V and 0.4 V and two codes high at 0 V. The input pair's gate current in evaluation is 385 pA at VX = VCM and 4.5 nA at VX = VCM + 0.4 V, and it flows from the floating top plate while the pair's channel sits at VSS, from the end of each decision to the end of the evaluation. The calibration loses 0.14 mV of VX by its last decision, a conversion 0.33 to 0.57 mV by its last decisions, most at 0 V, where the first trials lift VX by 389 and 194 mV. With the 1.40 mV trim step at fast the rounding leaves up to 0.70 mV, so the converter stays within 1 LSB only if the leakage share falls below about 0.08 mV. Not fixed: it needs a change of the drawn comparator (doc/design_review.rst, R25).
