@@ -1,8 +1,8 @@
 Hublume comparator offset after power-up calibration, searched by the controller's own conversion
 
 * benches/offset.py runs this deck: it sets step_ceiling, stop_time, the scales of the codes and
-* the noise's transconductance, and writes the sources vcm_src, draws, search_gate, fixed_gate, noise_gate, dither and hold for
-* the frames that it measures
+* the noise's transconductance, and writes the sources vcm_src, draws, search_gate, fixed_gate,
+* noise_gate, dither and hold for the frames that it measures
 
 * reltol 1e-5: at 1e-4 single samples stopped with a time step too small at the onset of the
 * latch's regeneration. gmin back at the simulator's default, because this deck holds one mim
@@ -33,9 +33,8 @@ xcdac vx 0 cap_cmim w=65.6e-6 l=65.6e-6 m=1
 
 * comparator noise: the calibration's draws, one a decision, changed in precharge and held through
 * the evaluation. in a noise frame the controller's code sets it instead, 8 sigma over the codes.
-* v(noise) is input-referred; it enters as a differential current between the first stage's
-* outputs, scaled by the transconductance that the .noise run refers its drain-current noise with,
-* so that a decision tests that referral
+* v(noise) is input-referred and enters as a differential current on the first stage's outputs, at
+* the transconductance that the .noise run refers with, so that the decisions test that referral
 bnoise_src noise 0 v = v(draws) + v(noise_gate) * ({noise_step} * v(code) - {noise_zero})
 bnoise xdut.dip xdut.din i = {noise_siemens} / 2 * v(noise)
 
