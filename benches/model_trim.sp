@@ -33,7 +33,7 @@ xdut inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 cal out vdda 0 comparator
 
 .control
 set num_threads=1
-save v(out) v(xdut.latchp) v(xdut.latchn) v(vdda)
+save v(out) v(xdut.latchp) v(xdut.latchn) v(vdda) v(inp) v(inn)
 
 * searches: code 32, code 0, code 32 with cal
 setplot const
@@ -48,6 +48,7 @@ let halvings[0] = 7
 let halvings[1] = 6
 let halvings[2] = 3
 let trip = 0*vector(3)
+let window = 0*vector(3)
 let valid = 0*vector(3)
 
 let search = 0
@@ -57,19 +58,21 @@ while search lt 3
   alterparam code = $&code_now
   alterparam cal = $&cal_now
 
-  * windows in volts: the trim range, then 16 to 64 mv above the untrimmed trip for code 0,
-  * a step of 0.5 to 2 mv, then -0.8 to 1.6 mv about it with cal
+  * windows in volts of vdiff: the trim range, then 16 to 64 mv above the untrimmed trip for
+  * code 0, a step of 0.5 to 2 mv, then -0.8 to 1.6 mv about it with cal. The top plate is set
+  * through 1 G, and the pair's gate current in precharge moves it from vdiff, by about 4 mV at
+  * fast, so each trip is the differential applied in the two trials that close its window
   if search eq 0
     let low = -0.032
     let high = 0.032
   end
   if search eq 1
-    let low = trip[0]/1000 + 0.016
-    let high = trip[0]/1000 + 0.064
+    let low = window[0]/1000 + 0.016
+    let high = window[0]/1000 + 0.064
   end
   if search eq 2
-    let low = trip[0]/1000 - 0.0008
-    let high = trip[0]/1000 + 0.0016
+    let low = window[0]/1000 - 0.0008
+    let high = window[0]/1000 + 0.0016
   end
 
   let ones = 0
@@ -83,6 +86,7 @@ while search lt 3
     reset
     tran 1n 120n 0 $&step_ceiling
     let last = length(time) - 1
+    let applied = v(inp)[0] - v(inn)[0]
     let half = v(vdda)[last]/2
     let positive = v(xdut.latchp)[last] gt half
     let negative = v(xdut.latchn)[last] gt half
@@ -91,13 +95,16 @@ while search lt 3
     let positive = tran1.positive
     let negative = tran1.negative
     let out_high = tran1.out_high
+    let applied = tran1.applied
     destroy tran1
     if (positive ne negative) and (out_high eq positive)
       if out_high
         let high = middle
+        let high_applied = applied
         let ones = ones + 1
       else
         let low = middle
+        let low_applied = applied
         let zeros = zeros + 1
       end
     else
@@ -105,9 +112,10 @@ while search lt 3
     end
     let halving = halving + 1
   end
-  let trip[search] = 1000*(low + high)/2
+  let window[search] = 1000*(low + high)/2
   if (ones gt 0) and (zeros gt 0) and (undecided eq 0)
     let valid[search] = 1
+    let trip[search] = 1000*(low_applied + high_applied)/2
   end
   let search = search + 1
 end

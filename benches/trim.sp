@@ -50,7 +50,7 @@ xlogic out_logic out vddd 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save v(out) v(xdut.latchp) v(xdut.latchn) v(vdda)
+save v(out) v(xdut.latchp) v(xdut.latchn) v(vdda) v(inp) v(inn)
 
 * searches: code 0, code 63, code 32, code 32 with cal; a mismatch run needs code 32 alone
 setplot const
@@ -66,30 +66,40 @@ let valid = 0*vector(4)
 
 * one decision per trial from the precharged operating point, 12 halvings of
 * 256 mV; the comparator resets its tail in every precharge, so this first
-* decision equals one in a running frame
+* decision equals one in a running frame. A mismatch run's untrimmed trip lies
+* well inside the trim's own range of about +-32 mV, so it searches that span in
+* 9 halvings, to 0.125 mV, and a trip outside it fails the search. The top plate
+* is set through 1 G, and the pair's gate current in precharge moves it from vdiff,
+* by about 4 mV at fast, so each trip is the differential applied in the two trials
+* that close its window
 let search = 0
 let last_search = 3
+let span = 0.128
+let halvings = 12
 if all_searches eq 0
   let search = 2
   let last_search = 2
+  let span = 0.032
+  let halvings = 9
 end
 while search le last_search
   let code_now = search_code[search]
   let cal_now = search_cal[search]
   alterparam code = $&code_now
   alterparam cal = $&cal_now
-  let low = -0.128
-  let high = 0.128
+  let low = -span
+  let high = span
   let ones = 0
   let zeros = 0
   let undecided = 0
   let halving = 0
-  while halving lt 12
+  while halving lt halvings
     let middle = (low + high)/2
     alterparam vdiff = $&middle
     reset
     tran 1n 250n 0 $&step_ceiling
     let last = length(time) - 1
+    let applied = v(inp)[0] - v(inn)[0]
     let half = v(vdda)[last]/2
     let positive = vecmax(v(xdut.latchp)) gt half
     let negative = vecmax(v(xdut.latchn)) gt half
@@ -98,13 +108,16 @@ while search le last_search
     let positive = tran1.positive
     let negative = tran1.negative
     let out_high = tran1.out_high
+    let applied = tran1.applied
     destroy tran1
     if (positive ne negative) and (out_high eq positive)
       if out_high
         let high = middle
+        let high_applied = applied
         let ones = ones + 1
       else
         let low = middle
+        let low_applied = applied
         let zeros = zeros + 1
       end
     else
@@ -112,9 +125,9 @@ while search le last_search
     end
     let halving = halving + 1
   end
-  let trip[search] = 1000*(low + high)/2
   if (ones gt 0) and (zeros gt 0) and (undecided eq 0)
     let valid[search] = 1
+    let trip[search] = 1000*(low_applied + high_applied)/2
   end
   let search = search + 1
 end

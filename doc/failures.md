@@ -94,6 +94,7 @@ Read from the whole core's transient, the MSB weighed 0.004 to 0.010 LSB more, a
 
 ## Truncation tolerance put back for the whole converter
 ngspice cuts trtol from 7 to 1 in any deck that holds XSPICE devices, and `xtrtol=7` in the sign-off options puts it back. On the whole converter it took 0.70 of the time points of the adopted settings, and the replay deck gave the same decisions at every corner (margins within 0.5 uV). In the first set of twelve whole-converter runs under it, though, the agreement runs at tt and slow and the startup run at tt on the 100 us ramp stopped with "timestep too small" in a comparator evaluation, with CLKC ringing from step to step as trapezoidal integration does on a stiff node. With `xmu=0.45`, which damps that ringing, the agreement runs completed with the adopted settings' codes, but the startup run at slow on the 100 us ramp stopped the same way at a trim decision 0.05 mV from balance. The option was withdrawn: the adopted settings keep ngspice's trtol of 1 wherever an XSPICE device is present.
+
 ## Noise estimate taken from a copy of the first stage
 The noise deck held a hand-written pair (w=4u ng=2) with its own tail switch at mid-evaluation, so the figure that sizes the offset bench's noise and the model's did not come from the drawn comparator. The deck now holds the extracted comparator's own DIP and DIN at the mid-evaluation voltage through sense sources, with the clock high, and refers their differential current noise to INP. The pair and tail are the copy's sizes, so the figure moved by 0.5%, the trim drivers' noise coupled through the bank's MOS capacitors above 30 MHz.
 
@@ -105,3 +106,6 @@ Sample 2 at ff, 1.3 V, 70 C stopped with "Timestep too small; initial timepoint"
 
 ## Top plate drained by the input pair's gate current at fast
 At ff, 1.3 V, 70 C the converter read one code high at 0.2 V and 0.4 V and two codes high at 0 V. The input pair's gate current in evaluation is 385 pA at VX = VCM and 4.5 nA at VX = VCM + 0.4 V, and it flows from the floating top plate while the pair's channel sits at VSS, from the end of each decision to the end of the evaluation. The calibration loses 0.14 mV of VX by its last decision, a conversion 0.33 to 0.57 mV by its last decisions, most at 0 V, where the first trials lift VX by 389 and 194 mV. With the 1.40 mV trim step at fast the rounding leaves up to 0.70 mV, so the converter stays within 1 LSB only if the leakage share falls below about 0.08 mV. Not fixed: it needs a change of the drawn comparator (doc/design_review.rst, R25).
+
+## Trim deck's trips moved by the input pair's gate current
+The trim and model-trim decks set the top plate through 1 Gohm, and the input pair's gate current in precharge moved it from the intended level, by 3.95 mV at ff, 1.3 V, 70 C (0.38 mV at tt, 0.02 to 0.04 mV at slow). At fast the untrimmed trip read -4.28 mV and the ranges +50.3/-44.0 mV, and the model's offset at fast was 4 mV off, so its trim search ended on code 29. Each trip is now the differential applied in the two trials that close its window, read from the operating point of each trial: at fast the untrimmed trip reads -0.32 mV and the ranges +45.4/-47.2 mV, at slow the figures moved by 0.02 mV (single runs of the trim bench, 2026-12-21).
