@@ -61,6 +61,18 @@ The controller (doc/controller.md) is synthesisable SystemVerilog. It runs both 
 | CAL_DONE | out | high once the trim code is held, until the next power-up |
 | SAMPLE_OUT | out | high from frame cycle 0 until the rising edge of cycle 5; the column may change pixels only while it is low |
 
+## Operating conditions
+
+| item | condition |
+|---|---|
+| supplies | VDDA and VDDD are one rail at the macro, 1.0 to 1.3 V, and ramp together within 50 mV. The power-on reset watches VDDA while the controller and the core's control buffers run on VDDD |
+| pixel follower | settles a full-scale step on the sampling array within the 4 us track (below) |
+| references | VREF 0.8 V and VCM 0.65 V, each from 100 ohm or less |
+| clock | 1 MHz, 50% duty, running from power-up |
+| temperature | 0 to 70 C |
+
+At the start of a frame the bottom plates still hold the previous conversion's DAC state, so the column presents the sampling array with a step of up to the full 0.8 V. Settling to half an LSB takes 7.6 time constants in the 4 us track, so the follower's output resistance in series with the sampling switches must stay below about 70 kohm at slow, where the array with its wiring is 7.5 pF (MIM at its worst case). The benches keep the specification's 20 kohm model, a time constant of 144 ns at slow (the model's parameter run at slow, 2026-12-21). A follower whose bias current slews part of the step must also deliver 6 pC, for example in 0.6 us at 10 uA.
+
 ## Transfer
 
 The code is floor(VIN/LSB), clipped to 0 and 1023. Code k covers VIN from k·LSB to (k + 1)·LSB. A pixel integrating 1 nA for 200 us on 1 pF (0.2 V) reads 256, and 2 nA (0.4 V) reads 512.
@@ -220,7 +232,8 @@ Every deck that decides on a comparator's output was shown converged before it w
 | power-on reset at slow-PMOS cold corners with a 1.3 V supply | releases late on fast ramps (1.225 V at ss, 1.3 V, 0 C on 10 us), outside the locked corners; three changes tried, the detector needs a new topology (doc/failures.md) |
 | whole-die density rules of the controller | the routed block (151 um square) breaks the twelve density rules of the kit's deck, which apply to a filled die with 800 um windows; judged where the macro is placed |
 | controller timing at 1.0 V | the flow times the kit's Liberty corners (slow 1.08 V, 125 C); the cells are slower at a 1.0 V VDDD, against a setup slack of 298 ns in a 1000 ns clock |
-| comparator noise | ngspice has no periodic noise analysis, so every noise figure is a .noise estimate of the first stage at mid-evaluation |
+| split supplies | VDDA and VDDD must ramp together. With VDDD late, the reset synchroniser never sees a reset and the trim search starts from any state (±32 mV); with VDDD below VDDA, PMOS gates driven from VDDD leak |
+| comparator noise | ngspice has no periodic noise analysis, so every noise figure is a .noise estimate of the extracted comparator's first stage at mid-evaluation |
 | the model's comparator parameters | its offset, trim step and calibration shift come from short bisections, 0.5 mV for the offset, and its total weight moves by up to 0.24 LSB of gain at full scale with the solver's tolerance (doc/design_review.rst, P13) |
 | sign-off run time | 61 minutes on 8 cores (318 core-minutes), against the 30 that the project aims at; on the pending list with the levers tried |
 
