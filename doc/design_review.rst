@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan, made before design work and from the plan and the specification alone, found the faults R1 to R12. Each came with a failing case worked through the plan. The table keeps every finding, its fix and the test or run that covers it, with its state in the current design. Rows R10 to R12 come from the second review, which read the plan without simulating; each was checked here by a run of the bench that shows it. Rows P1 onwards are changes to the plan, or faults in it, that simulation showed while the circuit was designed.
+Two reviews of the plan, made before design work and from the plan and the specification alone, found the faults R1 to R12. Each came with a failing case worked through the plan. The table keeps every finding, its fix and the test or run that covers it, with its state in the current design. Rows R10 to R12 come from the second review, which read the plan without simulating; each was checked here by a run of the bench that shows it. Rows P1 to P15 are changes to the plan, or faults in it, that simulation showed while the circuit was designed. Rows R20 to R30 come from a review of the landed converter and of the plan beyond the specification; those of the second power-on reset, the drawn array and the CDS mode stay open for the work that builds them.
 
 A state names the run that made its figure. "Sign-off run" is `signoff run signoff/hublume.toml` as `make check` starts it; "single run" is `signoff sim` of one bench at the corners named.
 
@@ -32,7 +32,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious
      - The plates sit in the calibration state for the whole 32-clock wait (SAMPLE open, EN high, D = 0, TOPSW closed).
      - startup deck prints vx_minus_vcm_mv when TOPSW opens (project row startup_top_plate_settled) and the trim code, at a DC input of 0.4 V
-     - fixed in the controller; VX - VCM when TOPSW opens is within 0.0012 mV at every corner and both ramps, and the first code of 0.4 V is within +1 LSB (same run). The case at a 0 V input that the review asked for is not run
+     - fixed in the controller; VX - VCM when TOPSW opens is within 0.0012 mV at every corner and both ramps, and the first code of 0.4 V is within +1 LSB (same run). At a 0 V input, the case that the review asked for, VX - VCM is -0.000005 mV when TOPSW opens at slow on the 10 us ramp, the trim code is 31 as at 0.4 V, and the first code is 0 (signoff sim of the startup bench with --at vin_dc=0, after the clock pin change, 2026-12-21); it is a single run outside CI
    * - R4
      - A kit capacitor as the pixel follows the corner, and a frame that sampled before the integration ended reads 253 and 506.
      - serious
@@ -62,7 +62,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - moderate
      - Each noise value is held for a whole clock and changes during precharge. The noise is sized by a .noise run of the same comparator, corner and sample in the bench's first ngspice process (P2).
      - offset deck; a print of the spread of decisions at a fixed input
-     - fixed. The project row offset_decision_spread lets the controller search the noise draw that flips the decision at two fixed inputs one .noise sigma either side of the trip; ratio 1.00 at 0 C and 70 C (flipping draws -97.8 and +97.0 uV against a .noise estimate of 97.4 uV at 0 C; -115.7 and +114.8 uV against 115.2 uV at 70 C; single run of 18:53). A ratio of 1 says each decision sees the whole draw: the first stage does not average it
+     - fixed. The project row offset_decision_spread lets the controller search the noise draw that flips the decision at two fixed inputs one .noise sigma either side of the trip; ratio 1.00 at 0 C and 70 C (flipping draws -97.8 and +97.0 uV against a .noise estimate of 97.4 uV at 0 C; -115.7 and +114.8 uV against 115.2 uV at 70 C; single run of 18:53). With the noise as a source in series with INP that ratio was 1 by construction (R24); with the noise injected as a first-stage current the row reads 1.06 to 1.08
    * - R9
      - A row with samples and no corners ran at typical only, so the DNL seeds never met the worst corner.
      - moderate
@@ -219,6 +219,24 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - flow/run.py counts every other rule in violations and prints the density rules apart, by name, as density_violations; they are judged where the macro sits in a filled die
      - flow bench
      - open, on the pending list (flow-density)
+   * - R20
+     - por_release cannot fail at slow: the locked slow ramp stops at 1.0 V, and at ss, 0 C the release comes after the ramp has ended, so it reads 0.99998 V on the 10 us and 100 us ramps. Carried to 1.3 V, the same reset releases at 1.225 V at ss, 0 C.
+     - serious (start-up)
+     - A second power-on reset whose decision is not made by the currents that set its trip; its release judged on ramps carried to 1.3 V, with a delay from trip to release of at most 0.3 us.
+     - por deck on ramps to 1.3 V at every corner, 0 C and 70 C (project rows); make crossed-por
+     - open, for the second power-on reset. The por deck at slow gives the release 5.5 us after the supply passes the 0.9015 V trip on the 10 us ramp and 10.9 us on the 100 us ramp at 0 C (single run, 2026-12-21, with a measure of the release time added to the run's deck); on the pending list (crossed-por-release, por-delay)
+   * - R21
+     - The reset's nine 16/2 um diodes draw 320 nA at ff, 1.3 V, 70 C, 0.42 uW, more than two thirds of the converter's typical power, and no row reads it; a bank repeats it in every column.
+     - serious (power)
+     - At most 50 nA at ff, 1.3 V, 70 C, from a transient after release, in the second reset; one reset for a bank through an RST_N input.
+     - por deck prints idle_na at every corner (project row of the second reset)
+     - open, for the second power-on reset. The por deck prints idle_na without a row: 27.1 nA at tt (single run, 2026-12-21)
+   * - R22
+     - The controller and the core's control buffers are on VDDD and the reset watches VDDA. With VDDD late, the reset synchroniser never sees a reset and the trim search starts from any state; with VDDD at 1.0 V and VDDA at 1.3 V, PMOS gates driven from VDDD leak.
+     - serious (integration)
+     - VDDA and VDDD are one rail at the macro, ramped together within 50 mV; a split supply is a limitation.
+     - datasheet
+     - closed in the datasheet (Operating conditions and Limitations); every bench ramps both supplies together
    * - R23
      - The comparator's noise figure, which also sizes the offset bench's injected noise and the model's, came from a hand-written copy of the first stage (w=4u ng=2 with its own tail switch) and not from the extraction that every other comparator bench simulates.
      - moderate (a figure's source)
@@ -236,8 +254,37 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious (margin at fast)
      - Project row offset_calibrated_fast holds ten mismatch samples at fast to 1.2 mV each. The conversion offset of the nominal comparator at fast splits into (a) the trim's rounding, +0.64 mV, (b) the top plate's state, 0.00 +-0.03 mV, and (c) leakage of the floating top plate, +0.19 to +0.43 mV. For (a), the offset bench brackets the trip at trim code 31 between +1.017 and +1.079 mV of VX - INN, and the calibration's last decision saw VX - VCM = +0.409 mV. For (b), the first stage's differential (DIN - DIP when their mean falls through 1.0 V) against VX - VCM in the converter lies within 0.03 mV of the offset bench's, and the top switch's opening step is +0.544 to +0.552 mV in conversion against +0.545 mV in calibration. For (c), the input pair's gate current in evaluation (385 pA at VX = VCM, 4.5 nA at VCM + 0.4 V, DC at ff, 1.3 V, 70 C) drains VX while the pair's channel sits at VSS after each decision: 0.136 mV by the last trim decision, 0.33, 0.57 and 0.35 mV by the last decisions of 0.2, 0 and 0.4 V, most at 0 V, where the first trials lift VX by 389 and 194 mV. The shares add up to the codes read.
      - offset bench at fast, ten samples and the nominal run; one whole-converter run at fast (power-up with 10 us ramps, then 0.4, 0 and 0.2 V, comparator nodes saved); DC gate current of the extracted comparator
-     - open. offset_calibrated_fast met: -0.485 to +0.635 mV over the ten samples, the same under reltol 1e-6 with a quarter of the step ceiling in samples 1 and 2 (signoff sim of the offset bench at fast, 2026-12-21). The converter's offset at fast is 0.85, 1.07 and 0.83 mV (1.1 to 1.4 LSB) at 0.4, 0 and 0.2 V (codes 513, 2 and 257; whole-converter run at fast, 2026-12-21 08:34). With the 1.40 mV step the rounding alone can take 0.70 mV, so 1 LSB at every sample needs the leakage share below about 0.08 mV. The controller cannot move the calibration closer to the conversion's decisions without changing the 32-clock wait or the 56-clock start-up. The lever is in the drawn comparator: opening the first stage's tail once the output latch has decided keeps the pair's channel near 0.33 V instead of VSS for the last 420 ns of each evaluation, which at these gate currents cuts the leakage share several times; a smaller input pair cuts it in proportion to its area. Neither is made. The trim deck's trips at fast read 3.9 mV low, because its INP is set through 1 G and the pair's gate passes 3.9 pA in precharge, so the shares use the offset bench
-
+     - open. offset_calibrated_fast met: -0.485 to +0.635 mV over the ten samples, the same under reltol 1e-6 with a quarter of the step ceiling in samples 1 and 2 (signoff sim of the offset bench at fast, 2026-12-21). The converter's offset at fast is 0.85, 1.07 and 0.83 mV (1.1 to 1.4 LSB) at 0.4, 0 and 0.2 V (codes 513, 2 and 257; whole-converter run at fast, 2026-12-21 08:34). With the 1.40 mV step the rounding alone can take 0.70 mV, so 1 LSB at every sample needs the leakage share below about 0.08 mV. The controller cannot move the calibration closer to the conversion's decisions without changing the 32-clock wait or the 56-clock start-up. The lever is in the drawn comparator: opening the first stage's tail once the output latch has decided keeps the pair's channel near 0.33 V instead of VSS for the last 420 ns of each evaluation, which at these gate currents cuts the leakage share several times; a smaller input pair cuts it in proportion to its area. Neither is made. The trim deck's trips at fast read 3.9 mV low at the time, because its INP is set through 1 G and the pair's gate passes 3.9 pA in precharge, so the shares use the offset bench; the trim decks now take each trip from the applied differential (doc/failures.md)
+   * - R26
+     - Bit lines on Metal5 under the TopMetal1 sheet couple about 80 aF a micrometre to VX; the line to the single unit near the array's centre adds 0.7 of a unit, ±0.7 LSB of DNL in every seed.
+     - serious (DNL once drawn)
+     - Bit lines on Metal4 beneath the Metal5 plates, which screen them; the coupling budget checked on the extraction as the total from VX to each net.
+     - the cdac's own row and the dnl rows on the extracted array
+     - open, for the drawn array
+   * - R27
+     - A common n-well for the reset's ladder makes its taps follow the slope factor n (T2 from 0.38 to 0.57 of VDDA for n from 1.2 to 1.5), larger than the planted tap fault; cutting its current raises the taps' resistance and makes them lag on fast ramps.
+     - serious (reset trip)
+     - Each ladder device in its own well tied to its source, the current cut by channel length, an equal bridging capacitor across each device.
+     - por deck on the 10 us ramp at every corner and crossing
+     - open, for the second power-on reset
+   * - R28
+     - A reset delay of 1 us releases at 1.032 V at ss, 1.3 V, 0 C from a 0.902 V trip on a 10 us ramp, and at the top of a brown-out's recovery edge.
+     - serious (start-up)
+     - Delay from trip to release at most 0.3 us; brown-out recovery at the slope of the 10 us ramp.
+     - por deck; brown-out case
+     - open, for the second power-on reset; the present reset's delay is on the pending list (por-delay)
+   * - R29
+     - The sign-off run took 358 core-minutes in a clean-clone run (72 minutes on 8 cores), three hours on the two-core machine that CI may get, which stops after 120 minutes.
+     - serious (CI)
+     - 200 core-minutes for the whole run; the locked file lists the longest rows first; every new bench has its budget line before it is built (README, Run budget).
+     - the clean-clone run's folders, read by doc/cpu_table.py; the README's run-time table
+     - open, on the pending list (ci-time) with each lever and its measured gain. The locked file's order starts the agreement, power and photodiode runs first. Levers taken: the clock pin without its input buffer, the power deck over two frames, the por deck stopped after its ramp, the linearity weights from the cdac alone, the trim deck's mismatch runs in 9 halvings; xtrtol 7 was tried and withdrawn (doc/failures.md)
+   * - R30
+     - In CDS mode a 0 V reset level moved by −20 mV still reads 0, so the difference errs by 26 LSB, and a bright pixel moved up clips at 1023.
+     - moderate (CDS mode)
+     - The reset level lies between 0.1 and 0.2 V in CDS mode, and a conversion at 0 or 1023 marks the difference as clipped; judged on the model with noise off and in one transistor run.
+     - CDS bench
+     - open, for the CDS mode
 
 Convergence ladder
 ------------------
