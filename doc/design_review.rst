@@ -278,7 +278,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - serious (CI)
      - 200 core-minutes for the whole run; the locked file lists the longest rows first; every new bench has its budget line before it is built (README, Run budget).
      - the clean-clone run's folders, read by doc/cpu_table.py; the README's run-time table
-     - open, on the pending list (ci-time) with each lever and its measured gain. The locked file's order starts the agreement, power and photodiode runs first. Levers taken: the clock pin without its input buffer, the power deck over two frames, the por deck stopped after its ramp, the linearity weights from the cdac alone, the trim deck's mismatch runs in 9 halvings; xtrtol 7 was tried and withdrawn (doc/failures.md)
+     - met: 190 core-minutes of simulation by doc/cpu_table.py and 27 minutes of wall time on 8 cores, both configurations SIGNOFF PASS (the clean-clone run of bec146a, 2026-12-21 09:36). Levers taken, with their gains in the README (Run time): the clock pin without its input buffer (0.58 and 0.66 of the whole converter's transient iterations in the startup and photodiode decks at tt), the power deck over two frames, the por deck stopped after its ramp, the linearity weights from the cdac alone, the trim deck's mismatch runs in 9 halvings, and the locked file's order. xtrtol 7 was tried and withdrawn (doc/failures.md). Every new bench takes its line in the README's run budget first
    * - R30
      - In CDS mode a 0 V reset level moved by −20 mV still reads 0, so the difference errs by 26 LSB, and a bright pixel moved up clips at 1023.
      - moderate (CDS mode)
@@ -289,7 +289,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
 Convergence ladder
 ------------------
 
-Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-5, gmin=1e-15, the deck's own step ceiling, and the deck's own method or gmin where it sets one) and under tightened ones (T: reltol=1e-6 and a quarter of the step ceiling). A deck counts as converged when its codes, trim code and offset are the same under both. Every run below is a single run outside CI; "schematic" runs were made before the comparator was drawn.
+Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-5, gmin=1e-15, the deck's own step ceiling, and the deck's own method or gmin where it sets one) and under tightened ones (T: reltol=1e-6 and a quarter of the step ceiling). A deck counts as converged when its codes, trim code and offset are the same under both. Every run below is a single run outside CI unless the row names a clean-clone run; "schematic" runs were made before the comparator was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +343,31 @@ Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-
      - reltol 1e-4 and 1e-5, both with the deck's own gear integration
      - two of 48 runs stopped with a time step too small at the Schmitt snap under the first; both ran to their ends under the second
      - about 2 times the CPU
+   * - photodiode, tt, slow, fast (extraction, clock pin without its input buffer; A is the clean-clone run of bec146a, T single runs of 2026-12-21 with reltol 1e-6 and a 25 ns ceiling)
+     - A; T
+     - dark, bright, 1 nA and 2 nA codes 0, 1023, 256, 512 at tt and slow and 2, 1023, 257, 513 at fast under both
+     - T 930 to 1236 s of analysis under a load of about eight runs
+   * - startup, tt, slow, fast, 10 us and 100 us ramps (same change, same two sets of runs)
+     - A; T
+     - first code of 0.4 V 512, 512, 513, trim code 31 and 56 clocks under both at both ramps; VX - VCM when the top switch opens within 0.0014 mV of each other; release within 0.03 mV
+     - T 80561 to 99653 transient iterations
+   * - power, tt, two frames (same change)
+     - A; T
+     - 0.59997 uW under A and 0.60028 uW under T
+     - T 536 s of analysis
+   * - agreement, tt and slow (same change; T with --at ceiling_divider=4)
+     - A; T
+     - transistor codes 64, 192, 320, 448, 576, 704, 832, 960 at tt and at slow under both
+     - T 1850 to 1933 s of analysis
+   * - offset on the extraction, slow 0 C and 70 C and fast, samples 1 and 2 and nominal, the noise injected as a first-stage current (single runs of 2026-12-21)
+     - A; T
+     - the same trim codes, search codes and offsets in every pair; spread ratio 1.076 and 1.062 under A, 1.067 under T
+     - T 1.6 to 2.0 times the CPU of A
+   * - resolve, tt, slow, fast (extraction; T with reltol 1e-6 and a 0.25 ns ceiling, single runs of 2026-12-21)
+     - A; T
+     - 67.143, 65.591 and 76.092 ns under A, 67.270, 65.729 and 76.127 ns under T, every decided sign the same
+     - A about 70 s a run, T about 155 s
+   * - noise, tt, slow, fast (extraction, single runs of 2026-12-21)
+     - A; T
+     - 91.62, 97.97 and 94.84 uV rms under A, 91.61, 97.93 and 94.83 under T
+     - 1.5 to 3 s a run

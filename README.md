@@ -18,61 +18,102 @@ The input is sampled on the bottom plates of a binary cap_cmim DAC (1024 units o
 
 At power-up the MOS-only power-on reset holds RST_N low from 0 V. After it releases, the controller waits 32 clocks with the plates in the calibration state (sampling switches open, every plate on VSS, top switch closed), opens the top switch and finds the trim code by successive approximation in bits 9 to 4 of the same register that converts. One extra unit capacitor on DIP, present only while CAL is high, moves the search by half a step so that it rounds. The first valid code follows 56 clocks after the release.
 
-The comparator and its trim bank are drawn (layout/comparator.tcl, Magic with the kit's device generators): the input pair is a cross-coupled quad with dummies tied to VSS, the two trim arrays are mirror images on either side of it, and INP, the floating top plate, leaves the quad downwards on Metal4, away from the clock and the trim lines. The cell is 43.7 x 26.2 um. Every bench that holds the comparator simulates its extraction, merged back onto the schematic's devices (layout/netlist.py); the other blocks are simulated from their schematics with estimated wire loads.
+The comparator and its trim bank are drawn (layout/comparator.tcl, Magic with the kit's device generators): the input pair is a cross-coupled quad with dummies tied to VSS, the two trim arrays are mirror images on either side of it, and INP, the floating top plate, leaves the quad downwards on Metal4, away from the clock and the trim lines. The cell is 43.7 x 26.2 um. Every bench that holds the comparator simulates its capacitance-only extraction, in which Magic's `ext2spice merge aggressive` merges equal parallel devices and layout/netlist.py restores the schematic's port order and the kit's post-layout device mode; the other blocks are simulated from their schematics with estimated wire loads.
 
 ![drawn comparator](doc/comparator_layout.png)
 
 The plot is drawn by doc/plot_layout.py from build/layout/comparator.gds (make layout): the input quad at the bottom centre, with INP and INN leaving it downwards, between the DIP-side (left) and DIN-side (right) trim arrays, the second stage and output latch above it.
 
-The real-number model (model/hublume_core_model.sv, doc/model.md) stands for the analog core in the records that are too long for transistors: the linearity over 30 seeds at each corner and a 1024-sample spectrum. The same controller drives it. Its bit weights, sampling time constant, comparator offset, trim step and .noise estimate are measured on the core's and comparator's netlists by a short ngspice run at the bench's own corner and seed, and the agreement bench converts eight DC inputs on the whole converter and on the model side by side.
+The real-number model (model/hublume_core_model.sv, doc/model.md) stands for the analog core in the records that are too long for transistors: the linearity over 30 seeds at each corner and a 1024-sample spectrum. The same controller drives it. Its bit weights, sampling time constant, comparator offset, trim step and .noise estimate are measured on the core's and comparator's netlists by a short ngspice run at the bench's own corner and seed. The linearity bench, which needs the weights alone, reads them from an .ac analysis of the cdac cell with that seed's unit mismatch; the spectrum and agreement benches read them from a transient of the whole core, which also sees the drivers' bit order. The agreement bench converts eight DC inputs on the whole converter and on the model side by side.
 
 The controller (rtl/hublume_ctrl.sv, doc/controller.md) goes through the stock OpenROAD flow on ihp-sg13g2 (flow/), and a self-checking testbench around the model checks its codes, trim search and frame timing.
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit 3a974bc with an empty HOME, started 2026-12-21 01:24 UTC on this machine's 8 cores. `signoff run signoff/comparator.toml` and `signoff run signoff/hublume.toml` both ended SIGNOFF PASS. doc/datasheet.md lists every row with its limit, worst figure, corner and source, and the plots drawn from the same run.
+All figures come from one run of `.ci/run` on a clean clone of commit bec146a with an empty HOME, started 2026-12-21 09:36 UTC on this machine's 8 cores. `signoff run signoff/comparator.toml` and `signoff run signoff/hublume.toml` both ended SIGNOFF PASS, and the whole run took 27 minutes. doc/datasheet.md lists every row with its limit, worst figure, corner and source, and the plots drawn from the same run.
 
 | group | rows | worst in the run |
 |---|---|---|
 | pixel readout, whole converter | photodiode rows at tt and every corner | 1 nA reads 257 and 2 nA 513 at fast (256 and 512 at tt and slow), within ±3 LSB |
 | start-up, whole converter | first_code_clocks, first_code_error | 56 clocks, first code of 0.4 V within +1 LSB, trim code 31 at every corner |
-| comparator, extracted | offset_calibrated, comparator_resolve, trim ranges | 30 of 30 samples within 1.2 mV at slow 0 C and 70 C (−0.685 to +0.415 mV); 76.1 ns; +32.3/−32.5 mV at slow |
+| comparator, extracted | offset_calibrated, comparator_resolve, trim ranges | 30 of 30 samples within 1.2 mV at slow 0 C and 70 C (−0.685 to +0.415 mV), and 10 of 10 at fast (−0.485 to +0.635 mV); 76.1 ns; +32.3/−32.5 mV at slow |
 | power-on reset | por_release and its project rows | 0.865 to 1.000 V at every corner and ramp |
 | power | power | 0.600 uW at tt |
-| model | dnl, sndr, model_agreement | 30 of 30 seeds at every corner, worst DNL 0.410 LSB; SNDR 60.65 dB at slow; agreement within 1 LSB at slow, 0 at tt |
+| model | dnl, sndr, model_agreement | 30 of 30 seeds at every corner, worst DNL 0.395 LSB; SNDR 60.54 dB at slow; agreement within 1 LSB at tt and slow |
 | controller | logic_bench, logic_reset, flow rows | no failure, no unknown output, no violation; setup slack 298.5 ns, hold slack 0.129 ns at the fast Liberty corner |
 
-Every bench that holds the comparator simulates its extraction, merged back onto the schematic's devices (layout/netlist.py); the other blocks are simulated from their schematics with estimated wire loads. Every deck runs under the sign-off options, reltol 1e-5 and gmin 1e-15 with trapezoidal integration (doc/design_review.rst, R19 and the convergence ladder), except where a deck sets its own: the por, trim and resolve decks keep gear integration (trim and resolve with trtol=1), and the offset deck sets gmin back to 1e-12, because it holds one MIM capacitor and not the CDAC's 1024.
+The planted faults were each caught in the same run: cdac_bit_order (D7 and D8 exchanged between their drivers) by sndr through the model's measured weights, por_tap by por_trip_budget, trim_sides by trim_range_positive on the extraction, pair_finger_gate by LVS, logic_trim_sense by logic_bench, and offset_noise_gain (the offset bench's injected noise doubled) by offset_decision_spread.
 
-The planted faults were each caught in the same run: cdac_bit_order (D7 and D8 exchanged between their drivers) by sndr through the model's measured weights, por_tap by por_trip_budget, trim_sides by trim_range_positive on the extraction, pair_finger_gate by LVS, and logic_trim_sense by logic_bench.
+### Simulator settings
+
+Every deck runs under the sign-off options in signoff/hublume.toml, reltol 1e-5 and gmin 1e-15 with trapezoidal integration (doc/design_review.rst, R19 and the convergence ladder), and ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE device. The whole-converter decks (startup, photodiode, power, agreement), the replay deck and the model's weights decks take these alone. The decks below add their own options after them:
+
+| deck | own options | reason |
+|---|---|---|
+| offset.sp | method=trap reltol=1e-5 gmin=1e-12 | its top plate is one MIM capacitor, not the CDAC's 1024, so the simulator's default gmin drifts it by less than 0.1 uV/us |
+| por.sp | method=gear | the reset's runs were laddered under gear (doc/design_review.rst, convergence ladder) |
+| trim.sp, resolve.sp, model_trim.sp, noise.sp | method=gear trtol=1 abstol=1e-14 | trapezoidal steps ring on the latches, and looser settings stopped with a time step too small where the output latch flips; noise.sp's transient finds the integration window that weights its .noise run |
 
 ### Open items
 
-signoff/pending lists what is not met. Outside the locked corners, the power-on reset releases late on fast ramps to 1.3 V at slow-PMOS cold corners (1.225 V at ss, 1.3 V, 0 C); three changes were tried and recorded in doc/failures.md. The routed controller breaks the kit's whole-die density rules, which apply once it sits in a filled die. The model's parameter run takes longer than the 15 s aimed at, and the sign-off run takes longer than 30 minutes.
+signoff/pending lists what is not met. The present power-on reset releases late on fast ramps to 1.3 V at slow-PMOS cold corners outside the locked ones (1.225 V at ss, 1.3 V, 0 C), its delay from trip to release at slow, 0 C is several microseconds, and its static current has no row; a second reset is to replace it. At fast the converter reads 1.1 to 1.4 LSB high with the nominal comparator, against the aim of 1 LSB, because the input pair's gate current drains the floating top plate after each decision. The routed controller breaks the kit's whole-die density rules, which apply once it sits in a filled die, and it is timed by the kit's Liberty at 1.08 V, the lowest supply it has. The model's parameter run in the spectrum and agreement benches takes longer than the 15 s aimed at.
 
 ### Run time
 
-Core-minutes of the same run, summed over each bench's runs, made by doc/cpu_table.py from the file times in each run's folder (each run is one ngspice thread, so under the run's load of one run a core the span stands for its CPU time; the flow runs on two threads and its figure is its wall time):
+The sign-off run is held to 200 core-minutes, so that it fits a two-core machine within the 120 minutes that CI allows. The budget below gives each bench its share before it is built, and a new bench gets its line first. The figures of the same clean-clone run, summed over each bench's runs, are made by doc/cpu_table.py from the file times in each run's folder. Each run is one ngspice thread, so under the run's load of one run a core the span stands for its CPU time; the flow runs on two threads and its figure is its wall time.
 
-| bench | runs | core-minutes | longest run, minutes |
+| bench | runs | budget, core-minutes |
+|---|---|---|
+| agreement | 2 | 32 |
+| photodiode | 3 | 27 |
+| startup | 6 | 24 |
+| power | 1 | 6 |
+| offset, with the ten samples at fast | 72 | 43 |
+| trim | 63 | 20 |
+| linearity | 90 | 7 |
+| por | 33 | 6 |
+| resolve, replay, spectrum, noise | 12 | 7 |
+| flow, logic | 2 | 5 |
+| the comparator's configuration | 3 and DRC, LVS | 5 |
+| planted faults | 15 | 18 |
+| all | | 200 |
+
+| runs of | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| agreement | 2 | 53.2 | 27.3 |
-| photodiode | 3 | 48.6 | 16.8 |
-| startup | 6 | 48.9 | 9.6 |
-| power | 1 | 16.0 | 16.0 |
-| offset | 62 | 52.0 | 2.0 |
-| trim | 63 | 31.5 | 1.8 |
-| linearity | 90 | 35.2 | 0.6 |
-| por | 33 | 19.7 | 0.7 |
-| resolve | 3 | 4.2 | 1.5 |
-| replay | 3 | 2.2 | 0.7 |
-| spectrum | 3 | 2.2 | 0.8 |
-| flow | 1 | 3.5 | 3.5 |
-| noise | 3 | 0.2 | 0.1 |
-| logic | 1 | 0.0 | 0.0 |
-| all | | 318 | |
+| hublume: agreement | 2 | 30.9 | 15.7 |
+| hublume: flow | 1 | 2.1 | 2.1 |
+| hublume: linearity | 90 | 6.8 | 0.1 |
+| hublume: logic | 1 | 0.0 | 0.0 |
+| hublume: noise | 3 | 0.1 | 0.0 |
+| hublume: offset | 72 | 42.3 | 1.2 |
+| hublume: photodiode | 3 | 26.3 | 9.2 |
+| hublume: por | 33 | 5.5 | 0.4 |
+| hublume: power | 1 | 5.3 | 5.3 |
+| hublume: replay | 3 | 1.5 | 0.5 |
+| hublume: resolve | 3 | 3.5 | 1.2 |
+| hublume: spectrum | 3 | 1.6 | 0.5 |
+| hublume: startup | 6 | 22.5 | 4.4 |
+| hublume: trim | 63 | 19.3 | 1.4 |
+| hublume: fault cdac_bit_order (spectrum) | 3 | 3.1 | 1.3 |
+| hublume: fault logic_trim_sense (logic) | 1 | 0.0 | 0.0 |
+| hublume: fault offset_noise_gain (offset) | 2 | 4.5 | 2.9 |
+| hublume: fault por_tap (por) | 6 | 3.9 | 0.8 |
+| hublume: fault trim_sides (trim) | 3 | 6.5 | 2.7 |
+| comparator: resolve | 3 | 4.1 | 1.4 |
+| all | | 190 | |
 
-The whole CI run took 61 minutes of wall time, 56 of them in the converter's sign-off simulations and 3 in its planted faults, against the 30 that the project aims at. The benches started in the order of the locked rows, so the two agreement runs, whose row comes late, started 29 minutes into the converter's run, and their 27 minutes ended its simulations. One tightened agreement run at the lowest priority shared the machine until 02:01. A second clean-clone run, of 56b2e06, the commit that added the datasheet, gave the same figures in every row and both verdicts SIGNOFF PASS, and took 68 minutes (350 core-minutes by the same count) on an otherwise idle machine from 02:27. The excess stands on the pending list with the levers tried (doc/design_review.rst, R13 and P5).
+The run took 190 core-minutes of simulation, and the flow's second thread, the builds, DRC, LVS and the project's tests add about 3. Its 27 minutes of wall time on 8 cores meet the 30 that the project aims at. The converter's benches took 21 minutes, and its planted faults 4. The clean-clone runs of 3a974bc and d371e67 had taken 318 and 358 core-minutes (61 and 72 minutes). The gains came from these levers, each measured on single runs or against the run of 3a974bc (doc/design_review.rst, R29):
+
+| lever | gain |
+|---|---|
+| the clock pin feeds the controller's bridge with its pin load and no kit input buffer | transient iterations of the whole converter 0.58 of before in the startup deck at tt, 0.66 in the photodiode deck |
+| the power deck over two frames at 0.2 and 0.6 V instead of four | 5.3 core-minutes against 16.0; 0.600 uW either way |
+| the por deck stops 100 us after its ramp and runs its trip copy on the 1 ms ramp only | 5.5 core-minutes against 19.7 |
+| the linearity bench's weights from an .ac analysis of the cdac alone | 6.8 core-minutes against 35.2 |
+| the trim deck's mismatch runs search ±32 mV in 9 halvings | 11 s a run against 23 s |
+| the locked rows in the order of their runs' length | the agreement runs start first |
+
+Tried and not taken: putting ngspice's truncation tolerance back to 7 with xtrtol (0.70 of the time points, but whole-converter runs stopped at comparator decisions, doc/failures.md), the kit's inv_2 in place of buf_2 as the controller's output cells (2.6% fewer iterations), and an agreement deck that starts from the supplies already up (the ramp and the reset's release are about 2% of its time points). The start-up decks already stopped 350 ns after their first valid code.
 
 ## Layout of the repository
 
@@ -82,10 +123,10 @@ The whole CI run took 61 minutes of wall time, 56 of them in the converter's sig
 | spice/ | hand-written levels above: hublume_core.spice (analog core) and hublume.spice (macro with the controller under d_cosim) |
 | rtl/ | the controller in SystemVerilog and its d_cosim wrapper |
 | model/ | the real-number model of the analog core and the testbench that converts with it |
-| layout/ | the comparator's Magic script, its extraction script, and layout/netlist.py, which merges equal parallel units of the extraction onto the schematic's devices |
+| layout/ | the comparator's Magic script, its extraction script, and layout/netlist.py, which puts the merged extraction in the schematic's port order |
 | flow/ | the controller's configuration, constraints and run script for the stock OpenROAD flow |
 | benches/ | ngspice decks, one per figure family; the command benches (offset, trim, agreement, linearity, spectrum, logic); the Python measurements |
-| sweeps/ | sweeps/crossed.toml, the crossed corners run outside CI |
+| sweeps/ | configurations run outside CI: the crossed corners (crossed.toml) and the controller's cells below 1.08 V (logic_cells.toml) |
 | tests/ | Python tests of the measurements, the controller's Icarus testbenches, planted faults, test inputs in tests/cases/ |
 | signoff/ | the sign-off configurations, the locked limits (copied unchanged), and the pending list |
 | doc/ | datasheet, model and controller pages, design review, design failures, and the scripts that draw the plots and the run-time table |
@@ -99,6 +140,7 @@ The whole CI run took 61 minutes of wall time, 56 of them in the converter's sig
     make ladder        # the same comparison for the offset and trim benches at slow
     make -k crossed    # each block's shortest bench at the crossed corners
     make model-sweep   # the model's linearity over 300 seeds (MODEL_CORNERS, MODEL_SEEDS)
+    make logic-cells   # the controller's flip-flop and gate on transistors at ss, 1.0 V and 1.08 V
 
 `.ci/run` installs what it needs, checks the machine's tools, prints signoff/pending and runs `make check`. Only SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all on the list in signoff/pending.
 

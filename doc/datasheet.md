@@ -102,7 +102,7 @@ Start-up is counted in rising clock edges after RST_N rises:
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `signoff run signoff/hublume.toml` and `signoff run signoff/comparator.toml` as `.ci/run` started them on a clean clone of commit 3a974bc with an empty HOME, on 2026-12-21 from 01:24 UTC (61 minutes on this machine's 8 cores, both ending SIGNOFF PASS). Corners: tt is typical, 1.2 V, 27 C; slow is ss, 1.0 V, 0 C with worst-case passives; fast is ff, 1.3 V, 70 C with best-case passives. "Worst" is the figure furthest from the limit over the corners, ramps, temperatures and samples that the row names. The source says what was simulated: "extraction" is the whole converter or the comparator with the comparator's extracted layout and the other blocks from their schematics with estimated wire loads, "schematic" a block from its schematic, and "model" the real-number model with parameters measured at the same corner and seed.
+Every figure below comes from one sign-off run, `signoff run signoff/hublume.toml` and `signoff run signoff/comparator.toml` as `.ci/run` started them on a clean clone of commit bec146a with an empty HOME, on 2026-12-21 from 09:36 UTC (27 minutes on this machine's 8 cores, both ending SIGNOFF PASS). Corners: tt is typical, 1.2 V, 27 C; slow is ss, 1.0 V, 0 C with worst-case passives; fast is ff, 1.3 V, 70 C with best-case passives. "Worst" is the figure furthest from the limit over the corners, ramps, temperatures and samples that the row names. The source says what was simulated: "extraction" is the whole converter or the comparator with the comparator's extracted layout and the other blocks from their schematics with estimated wire loads, "schematic" a block from its schematic, and "model" the real-number model with parameters measured at the same corner and seed.
 
 ### Converter on transistors
 
@@ -116,9 +116,9 @@ Every figure below comes from one sign-off run, `signoff run signoff/hublume.tom
 | photodiode_bright_after_step (project), 0.8 V pixel after the step | ±3 LSB | 0 (1023) | every corner | extraction |
 | first_code_clocks, 10 us and 100 us ramps | at most 64 clocks | 56 | every corner | extraction |
 | first_code_error, 0.4 V DC input | ±3 LSB | +1 (513) at fast; trim code 31 at every corner | every corner | extraction |
-| startup_top_plate_settled (project), VX − VCM when the trim search starts | ±0.1 mV | −0.0013 mV | slow, 10 us | extraction |
-| power, converting, logic excluded | at most 2 uW | 0.600 uW (VDDA 0.419, VREF 0.180, VCM −0.046) | tt | extraction |
-| model_agreement, model against transistor codes at (k + 0.5)/8 of VREF | ±2 LSB | 1 at slow (model 63, 191, 319, 447 against 64, 192, 320, 448); 0 at tt | tt, slow | model and extraction |
+| startup_top_plate_settled (project), VX − VCM when the trim search starts | ±0.1 mV | −0.0017 mV | slow, 100 us | extraction |
+| power, converting, logic excluded | at most 2 uW | 0.600 uW over two frames at 0.2 and 0.6 V (VDDA 0.418, VREF 0.182; VCM −0.079, returned to its source and not counted) | tt | extraction |
+| model_agreement, model against transistor codes at (k + 0.5)/8 of VREF | ±2 LSB | 1 at tt (model one below at all eight inputs, 63 to 959 against 64 + 128k) and at slow (model 63, 191, 319, 447 against 64, 192, 320, 448) | tt, slow | model and extraction |
 
 ### Comparator and trim
 
@@ -126,16 +126,17 @@ Every figure below comes from one sign-off run, `signoff run signoff/hublume.tom
 |---|---|---|---|---|
 | offset_calibrated, samples within 1.2 mV after power-up calibration | at least 29 of 30 | 30 of 30 at 0 C and at 70 C | slow, 30 samples at each temperature | extraction |
 | offset_calibrated_each (stretch) | ±1.2 mV | −0.685 mV (0 C, sample 14); 60 samples from −0.685 to +0.415 mV | slow, 0 and 70 C | extraction |
-| offset_uncalibrated (stretch), before calibration | ±25 mV | +6.91 mV (0 C, sample 11); 60 samples from −6.59 to +6.91 mV | slow, 0 and 70 C | extraction |
-| offset_decision_spread (project), decision spread over the .noise estimate | 0.8 to 1.2 | 1.00 | slow, 0 and 70 C | extraction |
+| offset_uncalibrated (stretch), before calibration | ±25 mV | +6.97 mV (70 C, sample 11); 60 samples from −6.52 to +6.97 mV | slow, 0 and 70 C | extraction |
+| offset_calibrated_fast (project), each sample after calibration | ±1.2 mV | +0.635 mV (sample 2); 10 samples from −0.485 to +0.635 mV | fast, 10 samples | extraction |
+| offset_decision_spread (project), decision spread over the .noise estimate, the noise injected as a first-stage current | 0.8 to 1.2 | 1.076 at 0 C, 1.062 at 70 C | slow, 0 and 70 C | extraction |
 | offset_shift_response (project), reported shift for a 0.5 mV shift | 0.4 to 0.6 mV | 0.50 mV | slow, 0 and 70 C | extraction |
 | comparator_resolve, 0.4 mV beyond the trip, either sign | at most 200 ns | 76.1 ns at fast (65.6 slow) | every corner | extraction |
 | resolve_time, comparator alone (signoff/comparator.toml) | at most 200 ns | 76.1 ns at fast | every corner | extraction |
-| trim_range_positive | at least 25 mV | +32.3 mV at slow (+50.3 fast) | every corner | extraction |
-| trim_range_negative | at most −25 mV | −32.5 mV at slow (−44.0 fast) | every corner | extraction |
+| trim_range_positive | at least 25 mV | +32.3 mV at slow (+45.4 fast) | every corner | extraction |
+| trim_range_negative | at most −25 mV | −32.5 mV at slow (−47.2 fast) | every corner | extraction |
 | trim_cal_half_step (project), calibration unit's shift | 0.35 to 0.65 steps | 0.425 at slow (0.501 fast) | every corner | extraction |
 | replay_wrong_decisions (project), late decisions on a floating 6.5 pF plate | 0 | 0 | every corner | extraction |
-| comparator_noise (stretch), input-referred | at most 350 uV rms | 97.4 uV rms at slow (91.2 tt), a .noise estimate | every corner | extraction |
+| comparator_noise (stretch), input-referred | at most 350 uV rms | 98.0 uV rms at slow (91.6 tt, 94.8 fast), a .noise estimate | every corner | extraction |
 
 The drawn comparator has no DRC error in the kit's deck, its layout matches its schematic (61 devices, 13 ports), and it covers 1146 um2.
 
@@ -152,11 +153,11 @@ The drawn comparator has no DRC error in the kit's deck, its layout matches its 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | dnl, seeds with DNL within 0.6 LSB and no missing code | at least 29 of 30 | 30 of 30 at every corner | tt, slow, fast, 30 seeds each | model |
-| dnl_each (stretch) | ±0.6 LSB | 0.410 LSB (seed 18 at code 511); 90 seeds from 0.082 to 0.410 | tt, slow, fast | model |
-| sndr, −0.5 dBFS sine, 1024 samples | at least 50 dB | 60.65 dB at slow (60.73 fast, 60.76 tt), comparator noise a .noise estimate | every corner | model |
-| sndr_stretch (stretch) | at least 56 dB | 60.65 dB at slow | every corner | model |
+| dnl_each (stretch) | ±0.6 LSB | 0.395 LSB (fast, seed 18, at code 511); 90 seeds from 0.082 to 0.395 | tt, slow, fast | model |
+| sndr, −0.5 dBFS sine, 1024 samples | at least 50 dB | 60.54 dB at slow (60.77 fast, 60.99 tt), comparator noise a .noise estimate | every corner | model |
+| sndr_stretch (stretch) | at least 56 dB | 60.54 dB at slow | every corner | model |
 
-The model's DNL comes from its transition levels with noise off, each searched by bisection to 0.004 LSB through the controller. The ideal SNDR of a −0.5 dBFS sine on a 10-bit quantiser is 61.46 dB, and the comparator's .noise estimate of 91 to 97 uV rms and kT/C_T account for the rest.
+The model's DNL comes from its transition levels with noise off, each searched by bisection to 0.004 LSB through the controller, with the bit weights read from an .ac analysis of the cdac cell with that seed's unit mismatch. The ideal SNDR of a −0.5 dBFS sine on a 10-bit quantiser is 61.46 dB, and the comparator's .noise estimate of 92 to 98 uV rms and kT/C_T account for the rest.
 
 ### Controller
 
@@ -178,7 +179,7 @@ Each plot is drawn by a committed script from the folders of the sign-off run na
 
 ![DNL and INL](linearity.png)
 
-DNL and INL against code of the worst of the 90 model seeds (tt, seed 18), drawn by doc/plot_linearity.py from the linearity bench's transition levels. The widest code is 511, below the MSB transition, at +0.41 LSB, and no code is missing.
+DNL and INL against code of the worst of the 90 model seeds (fast, seed 18), drawn by doc/plot_linearity.py from the linearity bench's transition levels. The widest code is 511, below the MSB transition, at +0.39 LSB, and no code is missing.
 
 ![spectrum](spectrum.png)
 
@@ -198,7 +199,7 @@ The drawn comparator, drawn by doc/plot_layout.py from the GDS that `make layout
 
 ## Model
 
-model/hublume_core_model.sv is a real-number model of the analog core with the core's ports, driven by the same controller (doc/model.md). It samples with the measured time constant and adds kT/C_T noise, forms VX − VCM from bit weights measured on the core's netlist at the bench's corner and seed, and decides with the comparator's measured offset, trim step, calibration shift and .noise estimate. Its parameters come from one ngspice run of the core and comparator netlists at the same corner and seed as the bench that uses them. ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate from .noise, and every model figure that includes noise says so.
+model/hublume_core_model.sv is a real-number model of the analog core with the core's ports, driven by the same controller (doc/model.md). It samples with the measured time constant and adds kT/C_T noise, forms VX − VCM from bit weights measured at the bench's corner and seed (on the whole core's netlist for the spectrum and agreement benches, on the cdac cell alone for the linearity bench), and decides with the comparator's measured offset, trim step, calibration shift and .noise estimate. Its parameters come from one ngspice run of the core and comparator netlists at the same corner and seed as the bench that uses them. ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise is an estimate from .noise, and every model figure that includes noise says so.
 
 ## Verification
 
@@ -213,16 +214,18 @@ Each planted fault is a patch that signoff applies to a copy of the project, who
 | trim_sides | the DIP and DIN trim arrays exchanged in the layout script and the schematic | trim_range_positive, on the extraction |
 | pair_finger_gate | one finger of the input pair on the other input's gate, in the layout | LVS |
 | logic_trim_sense | the trim search's last bit loaded on the wrong comparator sense | logic_bench |
+| offset_noise_gain | the offset bench's injected noise current at twice the .noise referral | offset_decision_spread |
 
-In the sign-off run above every fault was caught: cdac_bit_order gave an SNDR of 15.92 dB at every corner, por_tap a trip of 0.446 to 0.631 V, trim_sides a positive range of −44.0 to −32.5 mV, pair_finger_gate an LVS mismatch, and logic_trim_sense 20 failures of the logic bench.
+In the sign-off run above every fault was caught: cdac_bit_order gave an SNDR of 15.92 dB at every corner, por_tap a trip of 0.446 to 0.631 V, trim_sides a positive range of −47.2 to −32.5 mV, pair_finger_gate an LVS mismatch, logic_trim_sense 20 failures of the logic bench, and offset_noise_gain a decision spread of 2.133 at 0 C and 70 C.
 
-Every deck that decides on a comparator's output was shown converged before it was tuned: its codes, trim codes, offsets and power did not change when reltol went from 1e-5 to 1e-6 and the step ceiling was cut by four (doc/design_review.rst, Convergence ladder). Longer sweeps run outside CI as make targets, and their last results are:
+The decks listed in doc/design_review.rst (Convergence ladder) were shown converged: their codes, trim codes, offsets and power did not change when reltol went from 1e-5 to 1e-6 and the step ceiling was cut by four. They are the whole-converter decks (photodiode, startup, power and agreement at every corner that their rows name, rerun after the clock pin's change), the replay, offset, trim, resolve and noise decks, and the model's parameter run. The trim deck's ladder predates its reading of the applied differential, which is taken from each trial's operating point and does not depend on the time step. Longer sweeps run outside CI as make targets, and their last results are:
 
 | sweep | command | result |
 |---|---|---|
-| linearity over 300 seeds at fast | `make model-sweep MODEL_CORNERS=fast` (2026-12-21 00:00) | 300 of 300 seeds within 0.6 LSB with no missing code; largest DNL 0.410 LSB (seed 18), smallest 0.027 LSB |
+| linearity over 300 seeds at fast | `make model-sweep MODEL_CORNERS=fast` (2026-12-21 00:00, with the weights then read from the whole core) | 300 of 300 seeds within 0.6 LSB with no missing code; largest DNL 0.410 LSB (seed 18), smallest 0.027 LSB |
 | crossed corners: sf and fs at 1.0 V 0 C and 1.3 V 70 C, ss at 1.0 V 70 C and 1.3 V 0 C, ff at 1.0 V 0 C, ss and ff against fast and slow passives | `make -k crossed` (2026-12-20, on the drawn comparator) | trim range at least +32.2/−32.5 mV, resolve at most 84.9 ns, no wrong decision in the replay deck, first code of 0.4 V 512 or 513 with trim code 31. The power-on reset fails: 1.225 V at ss, 1.3 V, 0 C and 1.068 V at sf, 1.3 V, 0 C on the 10 us ramp, against at most 1.0 V |
-| convergence ladders | `make converge`, `make ladder`, and single runs (doc/design_review.rst) | every whole-converter and comparator deck, the agreement bench and the model's parameter run gave the same codes, trim codes, offsets and power with reltol 1e-6 and a quarter of the step ceiling |
+| convergence ladders | `make converge`, `make ladder`, and single runs (doc/design_review.rst) | the decks named above gave the same codes, trim codes, offsets and power with reltol 1e-6 and a quarter of the step ceiling |
+| controller cells below 1.08 V | `make logic-cells` (2026-12-21) | sg13g2_dfrbpq_1 clock to Q into sg13g2_nand2b_1: 0.585 ns at ss, 1.0 V, 0 C against 0.457 ns at ss, 1.08 V, 125 C, the slow Liberty's own condition |
 
 
 ## Limitations
@@ -231,9 +234,10 @@ Every deck that decides on a comparator's output was shown converged before it w
 |---|---|
 | power-on reset at slow-PMOS cold corners with a 1.3 V supply | releases late on fast ramps (1.225 V at ss, 1.3 V, 0 C on 10 us), outside the locked corners; three changes tried, the detector needs a new topology (doc/failures.md) |
 | whole-die density rules of the controller | the routed block (151 um square) breaks the twelve density rules of the kit's deck, which apply to a filled die with 800 um windows; judged where the macro is placed |
-| controller timing at 1.0 V | the flow times the kit's Liberty corners (slow 1.08 V, 125 C); the cells are slower at a 1.0 V VDDD, against a setup slack of 298 ns in a 1000 ns clock |
+| controller timing at 1.0 V | the flow times the kit's Liberty corners (slow 1.08 V, 125 C), the lowest supply of its Liberty files. The worst hold path's cells on transistors are 1.28 times slower at ss, 1.0 V, 0 C than at the Liberty's condition (make logic-cells), against a setup slack of 298 ns in a 1000 ns clock and a hold slack of 0.37 ns that stays positive if the clock tree slows alike |
 | split supplies | VDDA and VDDD must ramp together. With VDDD late, the reset synchroniser never sees a reset and the trim search starts from any state (±32 mV); with VDDD below VDDA, PMOS gates driven from VDDD leak |
 | comparator noise | ngspice has no periodic noise analysis, so every noise figure is a .noise estimate of the extracted comparator's first stage at mid-evaluation |
 | the model's comparator parameters | its offset, trim step and calibration shift come from short bisections, 0.5 mV for the offset, and its total weight moves by up to 0.24 LSB of gain at full scale with the solver's tolerance (doc/design_review.rst, P13) |
-| sign-off run time | 61 minutes on 8 cores (318 core-minutes), against the 30 that the project aims at; on the pending list with the levers tried |
+| converter offset at fast | 0.83 to 1.07 mV (1.1 to 1.4 LSB) at ff, 1.3 V, 70 C with the nominal comparator, against the aim of 1 LSB: the trim's rounding and the input pair's gate current draining the floating top plate after each decision (doc/design_review.rst, R25); the specification's rows hold |
+| power-on reset delay | at slow, 0 C the release comes 5.5 us after the supply passes the trip on a 10 us ramp, after the ramp has ended |
 

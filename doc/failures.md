@@ -33,7 +33,7 @@ A NOR input hung directly on the latch node loaded it by the state of OUT and ga
 The tail node kept a part of the previous decision into the next one. The tail is now reset to VDDA while precharging (M9), so that every decision starts from the same state.
 
 ## One analysis a process under ivlng
-The offset deck was meant to run .noise on its own comparator before the transient, so that its injected noise would follow the corner. A deck that holds a d_cosim instance runs one analysis per process: the Icarus model can't be started twice. The deck injects 125 uV rms a decision, the highest of the noise bench's estimates over the corners (98 to 121 uV) rounded up.
+The offset deck was meant to run .noise on its own comparator before the transient, so that its injected noise would follow the corner. A deck that holds a d_cosim instance runs one analysis per process: the Icarus model can't be started twice. The deck then injected a constant 125 uV rms a decision, the highest of the noise bench's estimates over the corners (98 to 121 uV) rounded up. The offset bench has since become a command bench whose first ngspice process runs .noise on the same comparator, corner and sample, and whose second injects that figure (design review P2).
 
 ## Time step too small in long transients
 The por deck's 1 ms ramp at fast 70 C stopped with "timestep too small" at the detector's trip, where the Schmitt output snaps. The deck had `trtol=1`; with the default truncation tolerance it ran to its end at every corner and temperature. In the offset deck one sample of 30 at slow 0 C stopped the same way 56 us in, during a decision; its control script went on, every later `meas` kept its old value, and it printed a trim code and an offset read from stale numbers. The deck now sets `abstol=1e-14` and prints no figure unless the transient reached its end. With that, two of 60 samples at slow 0 C still stopped in a sign-off run, at 48 us and 85 us, at decisions near balance. With `rshunt=1e12` in the offset deck both ran to their ends (+0.2 mV and -0.1 mV), and of six samples rerun with it that had run without it, five gave the same trim code and offset and one ended a trim step away (+0.4 mV before, -0.4 mV after), a calibration decision within noise of its threshold. In the next sign-off run two other samples at slow 0 C (14 and 19) stopped the same way, so the option moved the failures and did not remove them. Under trapezoidal integration with reltol 1e-5, the settings that cured the fast corner's decisions, every one of the 60 samples runs to its end at 0 C and at 70 C, and the offset bench starts its transient from rest (uic). The whole-converter decks cannot take the option: it would put 1 pS on VX for each of the 1024 MIM units (see the first entry).
@@ -48,7 +48,7 @@ The offset deck's seeded noise source changed its value 250 ns after each clock 
 At ff, 1.3 V, 70 C the photodiode deck read the 1 nA pixel (0.2 V) as 263. Its waveforms show the top plate 3.2, 4.7 and 5.4 mV above VCM at three late decisions that kept their bits, while a decision at 6.2 mV dropped its bit; the first stage's DIP fell about 4 ns ahead of DIN in each of them, so the second stage and output latch decided against the first stage. The same decisions moved with the simulator's step ceiling. The cause was the solver: ngspice limits its truncation error to reltol times the larger of a node's charge and chgtol (10 fC), which under reltol 1e-4 is too loose for latch nodes that hold a few fC. Replayed on the comparator alone, a tighter chgtol alone removed the wrong decisions. The sign-off options are now reltol 1e-5 for every bench, with trapezoidal integration wherever a deck does not set gear itself; the deck then reads 255 and 511 at fast, the same with reltol 1e-6 and a quarter of the step ceiling (doc/design_review.rst, R19 and the convergence ladder).
 
 ## A new frame timing stopped the photodiode deck
-Moving the converter's power-up from 130 us to 122 us in the photodiode deck, with a column that skipped the parked frame, made the typical and slow runs stop with "timestep too small" at a comparator decision, although nothing in the circuit changed. With `abstol=1e-14` the typical and fast runs reached their ends, but the slow run had used 36 CPU-minutes and not finished when it was stopped. The deck went back to a power-up at 130 us with the parked frame, which ran to its end at all three corners without the option; the offset deck and the comparator decks keep `abstol=1e-14`.
+Moving the converter's power-up from 130 us to 122 us in the photodiode deck, with a column that skipped the parked frame, made the typical and slow runs stop with "timestep too small" at a comparator decision, although nothing in the circuit changed. With `abstol=1e-14` the typical and fast runs reached their ends, but the slow run had used 36 CPU-minutes and not finished when it was stopped. The deck went back to a power-up at 130 us with the parked frame, which ran to its end at all three corners without the option, and later moved to 135 us; the trim, resolve, noise and model-trim decks keep `abstol=1e-14`, and the offset deck, which had it then, now sets only its integration, reltol and gmin.
 
 ## Trim range lost to the drawn array's wiring
 The first cut's trim range at slow was +26.2 mV with 3 fF estimated on DIP and DIN. With the 12 fF more that a drawn array adds, the range at slow 0 C fell to +21.2 mV (trim deck at slow, schematic with 15 fF on DIP and DIN), below the +-25 mV of the specification. The trim unit was lengthened from 0.315 um to 0.48 um: +29.3 mV at slow 0 C, with a step of 1.12 mV at slow 70 C.

@@ -51,7 +51,7 @@ benches/model.py measures the parameters on the kit's netlists through $SIGNOFF_
 |---|---|---|---|
 | array | benches/model_array.sp | the cdac cell alone, an .ac analysis at 100 kHz with the top plate driven and every bottom plate held | 0.7 to 1.2 s |
 | weights | benches/model_weights.sp | spice/hublume_core.spice from rest (uic): a VIN step with TOPSW closed, TOPSW opening, a VIN step with TOPSW open, then D9 to D0 high in turn for 200 ns each | 16 s |
-| noise | benches/noise.sp | the comparator's first stage at mid-evaluation, .noise weighted by its integration window | 2.4 s |
+| noise | benches/noise.sp | the extracted comparator's first stage held at mid-evaluation, .noise weighted by its integration window | 2.4 s |
 | trim | benches/model_trim.sp | a comparator with its trim bank, three short bisections (7, 6 and 3 decisions) about the untrimmed trip | 14 s |
 
 The trim bisections use a separate comparator instance of the same seed, so V_os is that of a comparator drawn by the run's seed, not the core's own instance. With noise off, V_os and the trim shift every transition alike, so the linearity bench runs the array part alone. The spectrum and agreement benches run the weights part, because a fault between the drivers and the plates (the planted cdac_bit_order fault exchanges D7 and D8) shows only in the whole core.
@@ -143,4 +143,4 @@ Runs of `signoff sim` with the sign-off options, outside CI, three at a time on 
 
 The 90 linearity runs from the array took 7.4 core-minutes (405 s of user CPU for the whole `signoff sim`, 4.8 to 5.2 s a run on average), and the same 90 from the whole core 33.9 (1885 s, 19 to 24 s a run). A linearity run now spends most of its time in the model's search for 1023 transition levels.
 
-The ideal SNDR of a −0.5 dBFS sine on a 10-bit quantiser is 61.46 dB. The .noise estimate of 91 to 97 µV rms against the quantisation noise of 225 µV rms accounts for the rest.
+The ideal SNDR of a −0.5 dBFS sine on a 10-bit quantiser is 61.46 dB. The .noise estimate of 92 to 98 µV rms against the quantisation noise of 225 µV rms accounts for the rest.
