@@ -200,7 +200,7 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - moderate (the model's parameters at slow)
      - The weights deck starts the core from rest (uic, the reset's ladder and the output latch set near their settled levels) and reads each weight as a settled step of the top plate when one driver input rises as the one above it falls, with the chain's drift taken off. At tt these agree with an .ac run of the same core within 5e-6 (0.005 LSB) for every bit.
      - benches/model_weights.sp; the model's convergence table (doc/model.md)
-     - changed in the plan. The transient costs 21 to 27 s of CPU a run against the 15 s aimed at, so a linearity run takes about half a core-minute (pending: model-parameter-time)
+     - changed in the plan. The transient costs 21 to 27 s of CPU a run against the 15 s aimed at, so a linearity run took about half a core-minute. The linearity bench now reads its weights from an .ac analysis of the cdac alone (0.7 to 1.0 s, doc/model.md), and the spectrum and agreement benches keep the transient (pending: model-parameter-time)
    * - P13
      - The total weight w_T, read from one 1.5 us step of VIN with the top switch open, moves by 8e-5 at tt and 2.3e-4 at slow when reltol goes to 1e-6 with a quarter of the step ceiling, up to 0.24 LSB of gain at full scale, because the floating top plate's drift in that step is partly numerical.
      - minor (model gain)
@@ -371,3 +371,7 @@ Each deck was run under the adopted sign-off options (A: method=trap, reltol=1e-
      - A; T
      - 91.62, 97.97 and 94.84 uV rms under A, 91.61, 97.93 and 94.83 under T
      - 1.5 to 3 s a run
+   * - linearity bench with the array's weights, tt and slow, seeds 1 to 3 (signoff sim with -D reltol=1e-6 --at ceiling_divider=4, 2026-12-21)
+     - A; T
+     - the same weights, trim code and DNL in every pair
+     - 0.7 to 1.2 s for the array's .ac run
