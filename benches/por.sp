@@ -5,9 +5,9 @@ Power-on reset release and trip point on supply ramps
 
 * each run ends 100 us after its ramp, and runs the trip copy only on the 1 ms ramp,
 * which the trip rows take
-.param stop_us={ramp_us+100}
+.param stop_us={ramp_us+100} trip_run={ramp_us >= 1000}
 .csparam stop_time={stop_us*1e-6}
-.csparam trip_copy={ramp_us >= 1000}
+.csparam trip_copy={trip_run}
 
 * supply ramp under test, then held at vdd
 vramp ramp_source 0 pwl(0 0 {ramp_us*1e-6} {vdd})
@@ -20,7 +20,7 @@ vlogic logic_supply 0 pwl(0 0 {ramp_us*1e-6} {vdd})
 xload reset_buffered rst_n logic_supply 0 sg13g2_buf_2
 
 * second copy on a 1 ms ramp carried to 1.3 V, for the trip point
-.if (ramp_us >= 1000)
+.if (trip_run)
 vtrip trip_source 0 pwl(0 0 1m 1.3)
 rtrip trip_source trip_supply 10
 xtrip trip_rst_n trip_supply 0 por
