@@ -81,7 +81,7 @@ ladder: all
 
 LADDER_SEEDS ?= 14,19
 
-# the linearity bench with 300 seeds at each corner, about 900 runs of 5 to 10 s; outside CI
+# the linearity bench with 300 seeds at each corner, about 900 runs of about 5 s; outside CI
 MODEL_SEEDS ?= 300
 MODEL_CORNERS ?= tt,slow,fast
 
