@@ -102,7 +102,7 @@ The sign-off run is held to 200 core-minutes, so that it fits a two-core machine
 | comparator: resolve | 3 | 4.1 | 1.4 |
 | all | | 190 | |
 
-The run took 190 core-minutes of simulation, and the flow's second thread, the builds, DRC, LVS and the project's tests add about 3. Its 27 minutes of wall time on 8 cores meet the 30 that the project aims at. A second clean-clone run, of 21ce1e6, whose changes after bec146a are documents, doc/cpu_table.py and its test, gave the same figure in every row and both verdicts SIGNOFF PASS in 25 minutes and 176 core-minutes, from 10:05. The converter's benches took 21 minutes, and its planted faults 4. The clean-clone runs of 3a974bc and d371e67 had taken 318 and 358 core-minutes (61 and 72 minutes). The gains came from these levers, each measured on single runs or against the run of 3a974bc (doc/design_review.rst, R29):
+The run took 190 core-minutes of simulation, and the flow's second thread, the builds, DRC, LVS and the project's tests add about 3. Its 27 minutes of wall time on 8 cores meet the 30 that the project aims at. Two more clean-clone runs gave the same figure in every row and both verdicts SIGNOFF PASS: that of 21ce1e6, whose changes after bec146a are documents, doc/cpu_table.py and its test, in 25 minutes and 176 core-minutes from 10:05, and that of fb11379, which also reads the por deck's trip-copy condition from one parameter, in 19 minutes and 127 core-minutes from 10:33 on an otherwise idle machine. The table above is the first and slowest of the three. The converter's benches took 21 minutes, and its planted faults 4. The clean-clone runs of 3a974bc and d371e67 had taken 318 and 358 core-minutes (61 and 72 minutes). The gains came from these levers, each measured on single runs or against the run of 3a974bc (doc/design_review.rst, R29):
 
 | lever | gain |
 |---|---|
