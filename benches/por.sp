@@ -1,22 +1,34 @@
 Power-on reset release and trip point on supply ramps
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear
+* chgtol at 0.1 fC: the detector's nodes hold a few fC, and under the default 10 fC the step
+* control stopped at decisions with a time step too small
+.option method=gear chgtol=1e-16
 .param ramp_us=1000
 
-* each run ends 100 us after its ramp, and runs the trip copy only on the 1 ms ramp,
-* which the trip rows take
-.param stop_us={ramp_us+100} trip_run={ramp_us >= 1000}
+* down_us = 0: the ramp under test starts from a discharged circuit at t = 0.
+* down_us > 0: the reset is first powered up (10 us ramp, held 50 us), the supply falls to
+* 0 V in 10 us and stays there for down_us, and the ramp under test starts after that
+.param down_us=0
+.param start_us={down_us > 0 ? 70 + down_us : 0}
+
+* each run ends 100 us after its ramp, and runs the trip copy only on the 1 ms ramp from a
+* discharged start, which the trip rows take
+.param stop_us={start_us+ramp_us+100} trip_run={ramp_us >= 1000 && down_us == 0}
 .csparam stop_time={stop_us*1e-6}
+.csparam start_time={start_us*1e-6}
 .csparam trip_copy={trip_run}
 
-* supply ramp under test, then held at vdd
+* supply under test, then held at vdd; the controller's reset input has its own copy so
+* that its supply current stays out of idle_na
+.if (down_us > 0)
+vramp ramp_source 0 pwl(0 0 10u {vdd} 60u {vdd} 70u 0 {start_us*1e-6} 0 {(start_us+ramp_us)*1e-6} {vdd})
+vlogic logic_supply 0 pwl(0 0 10u {vdd} 60u {vdd} 70u 0 {start_us*1e-6} 0 {(start_us+ramp_us)*1e-6} {vdd})
+.else
 vramp ramp_source 0 pwl(0 0 {ramp_us*1e-6} {vdd})
+vlogic logic_supply 0 pwl(0 0 {ramp_us*1e-6} {vdd})
+.endif
 rramp ramp_source vdda 10
 xpor rst_n vdda 0 por
-
-* the controller's reset input, on its own copy of the ramp so that its
-* supply current stays out of idle_na
-vlogic logic_supply 0 pwl(0 0 {ramp_us*1e-6} {vdd})
 xload reset_buffered rst_n logic_supply 0 sg13g2_buf_2
 
 * second copy on a 1 ms ramp carried to 1.3 V, for the trip point
@@ -62,9 +74,9 @@ if trip_copy
   end
 end
 
-* RST_N while the first supply is still below 0.6 V
-meas tran below_time when v(vdda)=0.6 rise=1
-meas tran rst_low_max_v max v(rst_n) from=0 to=below_time
+* RST_N while the supply of the ramp under test is still below 0.6 V
+meas tran below_time when v(vdda)=0.6 rise=last
+meas tran rst_low_max_v max v(rst_n) from=$&start_time to=below_time
 echo "rst_low_max_v = $&rst_low_max_v"
 
 * static current once released, over the last 50 us of the same transient

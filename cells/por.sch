@@ -29,7 +29,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -60 300 0 1 {name=M19 l=10u w=0.15u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 440 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 1 {name=M21 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=M22 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 60 0 0 {name=M23 l=0.7u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 60 0 0 {name=M23 l=0.9u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 810 200 0 0 {name=M24 l=0.45u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 810 300 0 0 {name=M25 l=0.45u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 810 400 0 0 {name=M26 l=0.45u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -191,11 +191,9 @@ N 240 600 260 600 {}
 N 240 700 260 700 {}
 N 240 730 240 900 {}
 N 240 30 240 170 {}
-N 400 90 420 90 {}
-N 420 90 420 30 {}
-N 420 30 400 30 {}
-N 400 60 420 60 {}
-N 400 30 400 -160 {}
+N 400 30 440 30 {}
+N 400 90 440 90 {}
+N 400 60 470 60 {}
 N 240 60 360 60 {}
 N 830 230 830 270 {}
 N 830 330 830 370 {}
@@ -405,6 +403,70 @@ C {devices/lab_pin.sym} 3040 330 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 2830 360 0 1 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 2500 160 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2500 420 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l65 lab=DET}
+C {devices/lab_pin.sym} 440 90 0 1 {name=l66 lab=DET}
+C {devices/lab_pin.sym} 470 60 0 1 {name=l67 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1250 0 0 {name=M54 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 1250 0 0 {name=M55 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 1250 0 0 {name=M56 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 1250 0 0 {name=M57 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1250 0 0 {name=M58 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1250 0 0 {name=M59 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1250 0 0 {name=M60 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1250 0 0 {name=M61 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1250 0 0 {name=M62 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1250 0 0 {name=M63 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1250 0 0 {name=M64 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2060 1250 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2320 1250 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} -780 1220 0 1 {name=l68 lab=VDDA}
+C {devices/lab_pin.sym} -820 1250 0 0 {name=l69 lab=VDDA}
+C {devices/lab_pin.sym} -780 1280 0 1 {name=l70 lab=HOLD}
+C {devices/lab_pin.sym} -780 1250 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} -520 1220 0 1 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} -560 1250 0 0 {name=l73 lab=HOLD}
+C {devices/lab_pin.sym} -520 1280 0 1 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} -520 1250 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} -260 1280 0 1 {name=l76 lab=CLR}
+C {devices/lab_pin.sym} -300 1250 0 0 {name=l77 lab=VDDA}
+C {devices/lab_pin.sym} -260 1220 0 1 {name=l78 lab=HOLD}
+C {devices/lab_pin.sym} -260 1250 0 1 {name=l79 lab=HOLD}
+C {devices/lab_pin.sym} 0 1220 0 1 {name=l80 lab=CLR}
+C {devices/lab_pin.sym} -40 1250 0 0 {name=l81 lab=VDDA}
+C {devices/lab_pin.sym} 0 1280 0 1 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 0 1250 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 260 1220 0 1 {name=l84 lab=CLR}
+C {devices/lab_pin.sym} 220 1250 0 0 {name=l85 lab=CLR}
+C {devices/lab_pin.sym} 260 1280 0 1 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 260 1250 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 520 1220 0 1 {name=l88 lab=N1}
+C {devices/lab_pin.sym} 480 1250 0 0 {name=l89 lab=CLR}
+C {devices/lab_pin.sym} 520 1280 0 1 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 520 1250 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 780 1220 0 1 {name=l92 lab=RST_N}
+C {devices/lab_pin.sym} 740 1250 0 0 {name=l93 lab=CLR}
+C {devices/lab_pin.sym} 780 1280 0 1 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 780 1250 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 1040 1220 0 1 {name=l96 lab=DET}
+C {devices/lab_pin.sym} 1000 1250 0 0 {name=l97 lab=CLR}
+C {devices/lab_pin.sym} 1040 1280 0 1 {name=l98 lab=VDDA}
+C {devices/lab_pin.sym} 1040 1250 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 1300 1220 0 1 {name=l100 lab=MIRF}
+C {devices/lab_pin.sym} 1260 1250 0 0 {name=l101 lab=CLR}
+C {devices/lab_pin.sym} 1300 1280 0 1 {name=l102 lab=VDDA}
+C {devices/lab_pin.sym} 1300 1250 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 1560 1220 0 1 {name=l104 lab=T1}
+C {devices/lab_pin.sym} 1520 1250 0 0 {name=l105 lab=CLR}
+C {devices/lab_pin.sym} 1560 1280 0 1 {name=l106 lab=VDDA}
+C {devices/lab_pin.sym} 1560 1250 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1820 1220 0 1 {name=l108 lab=T2}
+C {devices/lab_pin.sym} 1780 1250 0 0 {name=l109 lab=CLR}
+C {devices/lab_pin.sym} 1820 1280 0 1 {name=l110 lab=VDDA}
+C {devices/lab_pin.sym} 1820 1250 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 2060 1220 0 1 {name=l112 lab=HOLD}
+C {devices/lab_pin.sym} 2060 1280 0 1 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 2320 1220 0 1 {name=l114 lab=CLR}
+C {devices/lab_pin.sym} 2320 1280 0 1 {name=l115 lab=VSS}
 T {divider element} -830 -70 0 0 0.2 0.2 {}
 T {divider element} -830 30 0 0 0.2 0.2 {}
 T {divider element} -830 130 0 0 0.2 0.2 {}
@@ -431,7 +493,7 @@ T {stack} 330 390 0 0 0.2 0.2 {}
 T {stack} 330 490 0 0 0.2 0.2 {}
 T {stack} 330 590 0 0 0.2 0.2 {}
 T {stack} 330 690 0 0 0.2 0.2 {}
-T {lifts det with the supply while the currents are too small to} 440 10 0 0 0.2 0.2 {}
+T {gate and channel on det, well on vdda: lifts det on a ramp without dragging it far below vss when the supply falls} 480 -10 0 0 0.2 0.2 {}
 T {wire estimate} 350 170 0 0 0.2 0.2 {}
 T {copy at twice the current, on only during reset} 450 160 0 0 0.2 0.2 {}
 T {stack} 920 290 0 0 0.2 0.2 {}
@@ -474,3 +536,17 @@ T {wire estimate} 3060 330 0 0 0.2 0.2 {}
 T {wire estimate} 2710 420 0 0 0.2 0.2 {}
 T {wire estimate} 2480 85 0 0 0.2 0.2 {}
 T {wire estimate} 2480 470 0 0 0.2 0.2 {}
+T {charges hold to a threshold below vdda} -840 1310 0 0 0.2 0.2 {}
+T {keeps hold once the supply has gone} -580 1310 0 0 0.2 0.2 {}
+T {on once vdda falls a threshold below hold} -320 1310 0 0 0.2 0.2 {}
+T {clr low while the supply is up} -60 1310 0 0 0.2 0.2 {}
+T {clr fades within microseconds} 200 1310 0 0 0.2 0.2 {}
+T {clear} 460 1310 0 0 0.2 0.2 {}
+T {clear} 720 1310 0 0 0.2 0.2 {}
+T {clear to vdda: off with negative vgs in use} 980 1310 0 0 0.2 0.2 {}
+T {clear to vdda} 1240 1310 0 0 0.2 0.2 {}
+T {clear to vdda} 1500 1310 0 0 0.2 0.2 {}
+T {clear to vdda} 1760 1310 0 0 0.2 0.2 {}
+T {wire estimate} 2020 1310 0 0 0.2 0.2 {}
+T {wire estimate} 2280 1310 0 0 0.2 0.2 {}
+T {collapse clear: a charge kept on hold drives clr once the supply has fallen, and clr returns det, n1, rst_n, mirf and the taps t1 and t2 to their discharged levels, so that the next ramp starts as from rest} -820 1140 0 0 0.25 0.25 {}

@@ -16,7 +16,7 @@ CLK ──────────┴── controller (d_cosim) ── SAMPLE T
 
 The input is sampled on the bottom plates of a binary cap_cmim DAC (1024 units of 2 x 2 um, each its own instance) while the top plate VX is held on VCM. A frame is 16 clocks: cycles 0 to 3 track, the top switch opens at the rising edge of cycle 4 and the sampling switches at its falling edge, cycles 5 to 14 take one decision each (the comparator evaluates in the low half of the clock), and DOUT with DVALID is updated at the rising edge of cycle 15. The comparator is an NMOS-input double-tail latch with a NOR set-reset output latch; six binary MOS capacitors on each first-stage output (DIN's driven by the complement) move its trip point over more than +-25 mV.
 
-At power-up the MOS-only power-on reset holds RST_N low from 0 V. After it releases, the controller waits 32 clocks with the plates in the calibration state (sampling switches open, every plate on VSS, top switch closed), opens the top switch and finds the trim code by successive approximation in bits 9 to 4 of the same register that converts. One extra unit capacitor on DIP, present only while CAL is high, moves the search by half a step so that it rounds. The first valid code follows 56 clocks after the release.
+At power-up the MOS-only power-on reset holds RST_N low from 0 V and releases it between 0.8 and 1.0 V, also when the supply comes back 200 us after falling to 0 V in 10 us: a clear driven from a small held charge returns the reset's nodes to their discharged levels when the supply falls (por_release_after_power_down, 0.865 to 1.000 V at every corner, 0 C and 70 C, in the run of Results). After it releases, the controller waits 32 clocks with the plates in the calibration state (sampling switches open, every plate on VSS, top switch closed), opens the top switch and finds the trim code by successive approximation in bits 9 to 4 of the same register that converts. One extra unit capacitor on DIP, present only while CAL is high, moves the search by half a step so that it rounds. The first valid code follows 56 clocks after the release.
 
 The comparator and its trim bank are drawn (layout/comparator.tcl, Magic with the kit's device generators): the input pair is a cross-coupled quad with dummies tied to VSS, the two trim arrays are mirror images on either side of it, and INP, the floating top plate, leaves the quad downwards on Metal4, away from the clock and the trim lines. The cell is 43.7 x 26.2 um. Every bench that holds the comparator simulates its capacitance-only extraction, in which Magic's `ext2spice merge aggressive` merges equal parallel devices and layout/netlist.py restores the schematic's port order and the kit's post-layout device mode; the other blocks are simulated from their schematics with estimated wire loads.
 
@@ -51,12 +51,12 @@ Every deck runs under the sign-off options in signoff/hublume.toml, reltol 1e-5 
 | deck | own options | reason |
 |---|---|---|
 | offset.sp | method=trap reltol=1e-5 gmin=1e-12 | its top plate is one MIM capacitor, not the CDAC's 1024, so the simulator's default gmin drifts it by less than 0.1 uV/us |
-| por.sp | method=gear | the reset's runs were laddered under gear (doc/design_review.rst, convergence ladder) |
+| por.sp | method=gear chgtol=1e-16 | the reset's runs were laddered under gear (doc/design_review.rst, convergence ladder); its nodes hold a few fC, and under the default chgtol of 10 fC a run stopped at a decision with a time step too small (doc/failures.md) |
 | trim.sp, resolve.sp, model_trim.sp, noise.sp | method=gear trtol=1 abstol=1e-14 | trapezoidal steps ring on the latches, and looser settings stopped with a time step too small where the output latch flips; noise.sp's transient finds the integration window that weights its .noise run |
 
 ### Open items
 
-signoff/pending lists what is not met. The present power-on reset releases late on fast ramps to 1.3 V at slow-PMOS cold corners outside the locked ones (1.225 V at ss, 1.3 V, 0 C), its delay from trip to release at slow, 0 C is several microseconds, and its static current has no row; a second reset is to replace it. At fast the converter reads 1.1 to 1.4 LSB high with the nominal comparator, against the aim of 1 LSB, because the input pair's gate current drains the floating top plate after each decision. The routed controller breaks the kit's whole-die density rules, which apply once it sits in a filled die, and it is timed by the kit's Liberty at 1.08 V, the lowest supply it has. The model's parameter run in the spectrum and agreement benches takes longer than the 15 s aimed at.
+signoff/pending lists what is not met. The present power-on reset releases late on fast ramps to 1.3 V at slow-PMOS cold corners outside the locked ones (1.212 V at ss, 1.3 V, 0 C, make crossed-por), its delay from trip to release at slow, 0 C is several microseconds, and its static current has no row; a second reset is to replace it. At fast the converter reads 1.1 to 1.4 LSB high with the nominal comparator, against the aim of 1 LSB, because the input pair's gate current drains the floating top plate after each decision. The routed controller breaks the kit's whole-die density rules, which apply once it sits in a filled die, and it is timed by the kit's Liberty at 1.08 V, the lowest supply it has. The model's parameter run in the spectrum and agreement benches takes longer than the 15 s aimed at.
 
 ### Run time
 
@@ -71,9 +71,9 @@ The sign-off run is held to 200 core-minutes, so that it fits a two-core machine
 | offset, with the ten samples at fast | 72 | 43 |
 | trim | 63 | 20 |
 | linearity | 90 | 7 |
-| por | 33 | 6 |
+| por | 51 | 8 |
 | resolve, replay, spectrum, noise | 12 | 7 |
-| flow, logic | 2 | 5 |
+| flow, logic | 2 | 3 |
 | the comparator's configuration | 3 and DRC, LVS | 5 |
 | planted faults | 15 | 18 |
 | all | | 200 |

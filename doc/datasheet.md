@@ -29,7 +29,7 @@ The input is sampled on the bottom plates of a binary-weighted DAC of 1024 cap_c
 
 The comparator is an NMOS-input double-tail latch. Its second stage resets low and drives a NOR set-reset latch, so OUT holds through precharge. Six binary-weighted MOS capacitors on each first-stage output (DIN's driven by the complement of the code) move the trip point over more than ±25 mV, and one more unit on DIP, present only while CAL is high, moves it by half a step so that the trim search rounds instead of truncating. The comparator and its trim bank are drawn and every figure that holds the comparator comes from its extraction.
 
-The power-on reset compares two taps of a ladder of nine equal PMOS diodes, so its trip is a fraction of the supply rather than a threshold, and it releases RST_N through a delay and a Schmitt trigger.
+The power-on reset compares two taps of a ladder of nine equal PMOS diodes, so its trip is a fraction of the supply rather than a threshold, and it releases RST_N through a delay and a Schmitt trigger. When the supply falls, a charge kept on a small capacitor (HOLD) drives a clear line once VDDA is a threshold below it, and the clear returns the detector's output, its inverter, RST_N, the copy mirror and the two detector taps to their discharged levels, so that a ramp after a power-down starts as one from rest. The clear fades within microseconds of the fall and is held low while the supply is up.
 
 The controller (doc/controller.md) is synthesisable SystemVerilog. It runs both the trim search and conversion with one 10-bit register.
 
@@ -146,6 +146,7 @@ The drawn comparator has no DRC error in the kit's deck, its layout matches its 
 |---|---|---|---|---|
 | por_release, ramps of 10 us, 100 us and 1 ms | 0.8 to 1.0 V | 1.000 V at slow on the 10 us ramp, where the release follows the end of the ramp; 0.865 V at fast on 1 ms | every corner | schematic |
 | por_release_each_temperature (project), 0 C and 70 C | 0.8 to 1.0 V | 0.865 to 1.000 V | every corner | schematic |
+| por_release_after_power_down (project), the same ramps after a 10 us fall to 0 V and 200 us off, 0 C and 70 C | 0.8 to 1.0 V | 0.865 V (fast, 70 C, 1 ms) to 1.000 V (slow, 0 C, 10 us) | every corner | schematic |
 | por_trip_budget (project), 1 ms ramp to 1.3 V | 0.85 to 0.95 V | 0.865 V (fast, 70 C) to 0.922 V (slow, 70 C) | every corner, 0 and 70 C | schematic |
 
 ### Model
@@ -223,7 +224,7 @@ The decks listed in doc/design_review.rst (Convergence ladder) were shown conver
 | sweep | command | result |
 |---|---|---|
 | linearity over 300 seeds at fast | `make model-sweep MODEL_CORNERS=fast` (2026-12-21 00:00, with the weights then read from the whole core) | 300 of 300 seeds within 0.6 LSB with no missing code; largest DNL 0.410 LSB (seed 18), smallest 0.027 LSB |
-| crossed corners: sf and fs at 1.0 V 0 C and 1.3 V 70 C, ss at 1.0 V 70 C and 1.3 V 0 C, ff at 1.0 V 0 C, ss and ff against fast and slow passives | `make -k crossed` (2026-12-20, on the drawn comparator) | trim range at least +32.2/−32.5 mV, resolve at most 84.9 ns, no wrong decision in the replay deck, first code of 0.4 V 512 or 513 with trim code 31. The power-on reset fails: 1.225 V at ss, 1.3 V, 0 C and 1.068 V at sf, 1.3 V, 0 C on the 10 us ramp, against at most 1.0 V |
+| crossed corners: sf and fs at 1.0 V 0 C and 1.3 V 70 C, ss at 1.0 V 70 C and 1.3 V 0 C, ff at 1.0 V 0 C, ss and ff against fast and slow passives | `make -k crossed` (2026-12-20, on the drawn comparator) | trim range at least +32.2/−32.5 mV, resolve at most 84.9 ns, no wrong decision in the replay deck, first code of 0.4 V 512 or 513 with trim code 31. The power-on reset fails: 1.212 V at ss, 1.3 V, 0 C and 1.058 V at sf, 1.3 V, 0 C on the 10 us ramp, against at most 1.0 V (`make crossed-por` alone after the reset's collapse clear, 2026-12-21 23:45) |
 | convergence ladders | `make converge`, `make ladder`, and single runs (doc/design_review.rst) | the decks named above gave the same codes, trim codes, offsets and power with reltol 1e-6 and a quarter of the step ceiling |
 | controller cells below 1.08 V | `make logic-cells` (2026-12-21) | sg13g2_dfrbpq_1 clock to Q into sg13g2_nand2b_1: 0.585 ns at ss, 1.0 V, 0 C against 0.457 ns at ss, 1.08 V, 125 C, the slow Liberty's own condition |
 
@@ -232,7 +233,7 @@ The decks listed in doc/design_review.rst (Convergence ladder) were shown conver
 
 | item | state |
 |---|---|
-| power-on reset at slow-PMOS cold corners with a 1.3 V supply | releases late on fast ramps (1.225 V at ss, 1.3 V, 0 C on 10 us), outside the locked corners; three changes tried, the detector needs a new topology (doc/failures.md) |
+| power-on reset at slow-PMOS cold corners with a 1.3 V supply | releases late on fast ramps (1.212 V at ss, 1.3 V, 0 C on 10 us, make crossed-por), outside the locked corners; three changes tried, the detector needs a new topology (doc/failures.md) |
 | whole-die density rules of the controller | the routed block (151 um square) breaks the twelve density rules of the kit's deck, which apply to a filled die with 800 um windows; judged where the macro is placed |
 | controller timing at 1.0 V | the flow times the kit's Liberty corners (slow 1.08 V, 125 C), the lowest supply of its Liberty files. The worst hold path's cells on transistors are 1.28 times slower at ss, 1.0 V, 0 C than at the Liberty's condition (make logic-cells), against a setup slack of 298 ns in a 1000 ns clock and a hold slack of 0.37 ns that stays positive if the clock tree slows alike |
 | split supplies | VDDA and VDDD must ramp together. With VDDD late, the reset synchroniser never sees a reset and the trim search starts from any state (±32 mV); with VDDD below VDDA, PMOS gates driven from VDDD leak |

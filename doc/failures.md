@@ -109,3 +109,12 @@ At ff, 1.3 V, 70 C the converter read one code high at 0.2 V and 0.4 V and two c
 
 ## Trim deck's trips moved by the input pair's gate current
 The trim and model-trim decks set the top plate through 1 Gohm, and the input pair's gate current in precharge moved it from the intended level, by 3.95 mV at ff, 1.3 V, 70 C (0.38 mV at tt, 0.02 to 0.04 mV at slow). At fast the untrimmed trip read -4.28 mV and the ranges +50.3/-44.0 mV, and the model's offset at fast was 4 mV off, so its trim search ended on code 29. Each trip is now the differential applied in the two trials that close its window, read from the operating point of each trial: at fast the untrimmed trip reads -0.32 mV and the ranges +45.4/-47.2 mV, at slow the figures moved by 0.02 mV (single runs of the trim bench, 2026-12-21).
+
+## Power-on reset released early after a power-down
+A supply that fell from its corner's value to 0 V in 10 us, stayed off for 200 us and ramped again released the reset at 0.631 V (10 us ramp) and 0.462 V (100 us ramp) at ss, 1.0 V, 0 C, and one run at tt, 0 C stopped with "timestep too small" as RST_N rose early. The bench had only ramped the supply from a discharged circuit. The fall left the reset's nodes away from where a discharged start has them: the MOS capacitor XM23 (gate on DET, channel and well on VDDA) pulled DET to -0.18 V, still -0.08 V 200 us later, and N1 (+0.1 to +0.2 V), MIRF (+0.27 V) and the ladder's taps (T1 +0.015 V) kept part of their charge. On the next ramp DET started below the inverter's threshold, N1 rose with the supply and the delay's pull-down released RST_N. Attempts, each on the por netlist alone at the cases of the new row and the 10 us and 1 ms discharged ramps:
+- XM23's far plate on N2 instead of VDDA: DET no longer went below VSS, but N2 follows the first 0.4 V of a ramp too slowly to lift DET, and a discharged start at tt, 0 C released at 0.559 V.
+- XM23 with gate and channel on DET and its well on VDDA: its capacitance to VDDA is 1.2 fF with DET low against 6.1 fF before, and 1.4 to 1.6 fF (against 1.7) while DET follows the supply up. DET fell only to -0.14 V, and the restart still released at 0.627 V and 0.459 V. Kept.
+- A PMOS from VSS to DET gated by DLY, which a fall drags below VSS: the 10 us restart held (1.000 V), the 100 us one did not (0.439 V, N1 and DLY still charged), and it closes a loop from DET through N1 and DLY that latched the released state from the start of a 1 ms ramp at sf, 70 C. A second PMOS from N1 to VDDA gated by DLY made the 100 us restart hold (0.993 V) and latched the released state at tt and ff, 70 C.
+- The same with XM23 twice the area: the restarts held, and a discharged start at tt, 0 C on 10 us released at 1.001 V.
+- A collapse clear (kept): HOLD keeps a charge from VDDA through a diode, CLR is driven from HOLD once VDDA has fallen a threshold below it, and CLR returns DET, MIRF, T1 and T2 to VDDA and N1 and RST_N to VSS, then fades through a diode to VSS within microseconds. Without the MIRF and tap clears the restart at tt, 0 C released at 1.010 V, because MIRF's charge held off the copy's pull-up and the taps' charge raised the mirror's current. The clears to VDDA sit with a negative gate-source voltage in operation, so they draw no current from the detector's pA nodes; clears on T1 and T2 to VSS raised the trip at ff, 70 C to 0.969 V.
+With the two kept changes the por deck's trip copy at tt, 0 C stopped with "timestep too small" at its decision under the default chgtol of 10 fC; with chgtol at 0.1 fC, which the por deck now sets, every run of the bench completes, and eight of its runs gave the same releases within 0.3 mV under reltol 1e-6 with a quarter of the step ceiling. XM23 in its new orientation at 0.7 x 0.7 um let RST_N rise to 0.6 V before the release at sf, 1.0 V, 0 C on the 10 us ramp (make crossed-por), so it is 0.9 x 0.9 um. Result: por_release_after_power_down, por_release and por_release_each_temperature 0.865 to 1.000 V at every corner and temperature, por_trip_budget 0.865 to 0.922 V (signoff sim of the por bench at every corner, 2026-12-21 23:35). At every crossing (make crossed-por, 2026-12-21 23:45) RST_N stays below 0.1 V while the supply is below 0.6 V, and the late release at ss, 1.3 V, 0 C on a 10 us ramp moved from 1.225 V to 1.212 V.
