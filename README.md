@@ -30,16 +30,16 @@ The controller (rtl/hublume_ctrl.sv, doc/controller.md) goes through the stock O
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit bec146a with an empty HOME, started 2026-12-21 09:36 UTC on this machine's 8 cores. `signoff run signoff/comparator.toml` and `signoff run signoff/hublume.toml` both ended SIGNOFF PASS, and the whole run took 27 minutes. doc/datasheet.md lists every row with its limit, worst figure, corner and source, and the plots drawn from the same run.
+All figures come from one run of `.ci/run` on a clean clone of commit 72375d0 with an empty HOME, started 2026-12-21 23:44 UTC on this machine's 8 cores. `signoff run signoff/comparator.toml` and `signoff run signoff/hublume.toml` both ended SIGNOFF PASS, and the whole run took 27 minutes. doc/datasheet.md lists every row with its limit, worst figure, corner and source, and the plots drawn from the same run.
 
 | group | rows | worst in the run |
 |---|---|---|
 | pixel readout, whole converter | photodiode rows at tt and every corner | 1 nA reads 257 and 2 nA 513 at fast (256 and 512 at tt and slow), within ±3 LSB |
 | start-up, whole converter | first_code_clocks, first_code_error | 56 clocks, first code of 0.4 V within +1 LSB, trim code 31 at every corner |
 | comparator, extracted | offset_calibrated, comparator_resolve, trim ranges | 30 of 30 samples within 1.2 mV at slow 0 C and 70 C (−0.685 to +0.415 mV), and 10 of 10 at fast (−0.485 to +0.635 mV); 76.1 ns; +32.3/−32.5 mV at slow |
-| power-on reset | por_release and its project rows | 0.865 to 1.000 V at every corner and ramp |
-| power | power | 0.600 uW at tt |
-| model | dnl, sndr, model_agreement | 30 of 30 seeds at every corner, worst DNL 0.395 LSB; SNDR 60.54 dB at slow; agreement within 1 LSB at tt and slow |
+| power-on reset | por_release and its project rows | 0.865 to 1.000 V at every corner and ramp, from rest and after a power-down |
+| power | power | 0.601 uW at tt |
+| model | dnl, sndr, model_agreement | 30 of 30 seeds at every corner, worst DNL 0.395 LSB; SNDR 60.59 dB at slow; agreement within 1 LSB at tt and slow |
 | controller | logic_bench, logic_reset, flow rows | no failure, no unknown output, no violation; setup slack 298.5 ns, hold slack 0.129 ns at the fast Liberty corner |
 
 The planted faults were each caught in the same run: cdac_bit_order (D7 and D8 exchanged between their drivers) by sndr through the model's measured weights, por_tap by por_trip_budget, trim_sides by trim_range_positive on the extraction, pair_finger_gate by LVS, logic_trim_sense by logic_bench, and offset_noise_gain (the offset bench's injected noise doubled) by offset_decision_spread.
@@ -56,7 +56,7 @@ Every deck runs under the sign-off options in signoff/hublume.toml, reltol 1e-5 
 
 ### Open items
 
-signoff/pending lists what is not met. The present power-on reset releases late on fast ramps to 1.3 V at slow-PMOS cold corners outside the locked ones (1.212 V at ss, 1.3 V, 0 C, make crossed-por), its delay from trip to release at slow, 0 C is several microseconds, and its static current has no row; a second reset is to replace it. At fast the converter reads 1.1 to 1.4 LSB high with the nominal comparator, against the aim of 1 LSB, because the input pair's gate current drains the floating top plate after each decision. The routed controller breaks the kit's whole-die density rules, which apply once it sits in a filled die, and it is timed by the kit's Liberty at 1.08 V, the lowest supply it has. The model's parameter run in the spectrum and agreement benches takes longer than the 15 s aimed at.
+signoff/pending lists what is not met. The present power-on reset releases late on fast ramps to 1.3 V at slow-PMOS cold corners outside the locked ones (1.212 V at ss, 1.3 V, 0 C, make crossed-por), its delay from trip to release at slow, 0 C is several microseconds, and its static current has no row; a second reset is to replace it. At fast the converter reads 1.1 to 1.4 LSB high with the nominal comparator, against the aim of 1 LSB, because the input pair's gate current drains the floating top plate after each decision. The routed controller breaks the kit's whole-die density rules, which apply once it sits in a filled die, and it is timed by the kit's Liberty at 1.08 V, the lowest supply it has. The model's parameter run in the spectrum and agreement benches takes longer than the 15 s aimed at. The last clean-clone run took 236 core-minutes of simulation, against the 200 that the sign-off run is held to (Run time).
 
 ### Run time
 
@@ -80,29 +80,29 @@ The sign-off run is held to 200 core-minutes, so that it fits a two-core machine
 
 | runs of | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| hublume: agreement | 2 | 30.9 | 15.7 |
-| hublume: flow | 1 | 2.1 | 2.1 |
-| hublume: linearity | 90 | 6.8 | 0.1 |
+| hublume: agreement | 2 | 36.1 | 18.8 |
+| hublume: flow | 1 | 2.8 | 2.8 |
+| hublume: linearity | 90 | 7.7 | 0.2 |
 | hublume: logic | 1 | 0.0 | 0.0 |
-| hublume: noise | 3 | 0.1 | 0.0 |
-| hublume: offset | 72 | 42.3 | 1.2 |
-| hublume: photodiode | 3 | 26.3 | 9.2 |
-| hublume: por | 33 | 5.5 | 0.4 |
-| hublume: power | 1 | 5.3 | 5.3 |
-| hublume: replay | 3 | 1.5 | 0.5 |
-| hublume: resolve | 3 | 3.5 | 1.2 |
-| hublume: spectrum | 3 | 1.6 | 0.5 |
-| hublume: startup | 6 | 22.5 | 4.4 |
-| hublume: trim | 63 | 19.3 | 1.4 |
-| hublume: fault cdac_bit_order (spectrum) | 3 | 3.1 | 1.3 |
+| hublume: noise | 3 | 0.2 | 0.1 |
+| hublume: offset | 72 | 56.1 | 2.0 |
+| hublume: photodiode | 3 | 30.0 | 10.2 |
+| hublume: por | 51 | 11.2 | 0.5 |
+| hublume: power | 1 | 6.1 | 6.1 |
+| hublume: replay | 3 | 2.5 | 0.9 |
+| hublume: resolve | 3 | 4.1 | 1.4 |
+| hublume: spectrum | 3 | 1.6 | 0.6 |
+| hublume: startup | 6 | 25.1 | 4.9 |
+| hublume: trim | 63 | 24.1 | 1.8 |
+| hublume: fault cdac_bit_order (spectrum) | 3 | 3.7 | 1.5 |
 | hublume: fault logic_trim_sense (logic) | 1 | 0.0 | 0.0 |
-| hublume: fault offset_noise_gain (offset) | 2 | 4.5 | 2.9 |
-| hublume: fault por_tap (por) | 6 | 3.9 | 0.8 |
-| hublume: fault trim_sides (trim) | 3 | 6.5 | 2.7 |
-| comparator: resolve | 3 | 4.1 | 1.4 |
-| all | | 190 | |
+| hublume: fault offset_noise_gain (offset) | 2 | 5.8 | 3.9 |
+| hublume: fault por_tap (por) | 6 | 6.1 | 1.7 |
+| hublume: fault trim_sides (trim) | 3 | 8.3 | 3.3 |
+| comparator: resolve | 3 | 4.3 | 1.4 |
+| all | | 236 | |
 
-The run took 190 core-minutes of simulation, and the flow's second thread, the builds, DRC, LVS and the project's tests add about 3. Its 27 minutes of wall time on 8 cores meet the 30 that the project aims at. Two more clean-clone runs gave the same figure in every row and both verdicts SIGNOFF PASS: that of 21ce1e6, whose changes after bec146a are documents, doc/cpu_table.py and its test, in 25 minutes and 176 core-minutes from 10:05, and that of fb11379, which also reads the por deck's trip-copy condition from one parameter, in 19 minutes and 127 core-minutes from 10:33 on an otherwise idle machine. The table above is the first and slowest of the three. The converter's benches took 21 minutes, and its planted faults 4. The clean-clone runs of 3a974bc and d371e67 had taken 318 and 358 core-minutes (61 and 72 minutes). The gains came from these levers, each measured on single runs or against the run of 3a974bc (doc/design_review.rst, R29):
+The run took 236 core-minutes of simulation and 34 minutes of wall time on 8 cores, over the 200 core-minutes and 30 minutes that the project holds it to; the flow's second thread, the builds, DRC, LVS and the project's tests add about 3. It stands on signoff/pending (ci-time). The benches that this commit left unchanged (offset, trim, linearity, resolve, replay, noise, flow, the comparator's configuration and the faults on them) took 1.28 times their core-minutes in the clean-clone run of bec146a, which took 190 in all, and the whole-converter benches 1.15 times. The por bench's 18 power-down runs and its tighter chgtol took it from 5.5 to 11.2 core-minutes and its planted fault from 3.9 to 6.1. The clean-clone runs of 3a974bc and d371e67 had taken 318 and 358 core-minutes (61 and 72 minutes). The gains came from these levers, each measured on single runs or against the run of 3a974bc (doc/design_review.rst, R29):
 
 | lever | gain |
 |---|---|

@@ -102,7 +102,7 @@ Start-up is counted in rising clock edges after RST_N rises:
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `signoff run signoff/hublume.toml` and `signoff run signoff/comparator.toml` as `.ci/run` started them on a clean clone of commit bec146a with an empty HOME, on 2026-12-21 from 09:36 UTC (27 minutes on this machine's 8 cores, both ending SIGNOFF PASS). Corners: tt is typical, 1.2 V, 27 C; slow is ss, 1.0 V, 0 C with worst-case passives; fast is ff, 1.3 V, 70 C with best-case passives. "Worst" is the figure furthest from the limit over the corners, ramps, temperatures and samples that the row names. The source says what was simulated: "extraction" is the whole converter or the comparator with the comparator's extracted layout and the other blocks from their schematics with estimated wire loads, "schematic" a block from its schematic, and "model" the real-number model with parameters measured at the same corner and seed.
+Every figure below comes from one sign-off run, `signoff run signoff/hublume.toml` and `signoff run signoff/comparator.toml` as `.ci/run` started them on a clean clone of commit 72375d0 with an empty HOME, on 2026-12-21 from 23:44 UTC (34 minutes on this machine's 8 cores, both ending SIGNOFF PASS). Corners: tt is typical, 1.2 V, 27 C; slow is ss, 1.0 V, 0 C with worst-case passives; fast is ff, 1.3 V, 70 C with best-case passives. "Worst" is the figure furthest from the limit over the corners, ramps, temperatures and samples that the row names. The source says what was simulated: "extraction" is the whole converter or the comparator with the comparator's extracted layout and the other blocks from their schematics with estimated wire loads, "schematic" a block from its schematic, and "model" the real-number model with parameters measured at the same corner and seed.
 
 ### Converter on transistors
 
@@ -117,7 +117,7 @@ Every figure below comes from one sign-off run, `signoff run signoff/hublume.tom
 | first_code_clocks, 10 us and 100 us ramps | at most 64 clocks | 56 | every corner | extraction |
 | first_code_error, 0.4 V DC input | ±3 LSB | +1 (513) at fast; trim code 31 at every corner | every corner | extraction |
 | startup_top_plate_settled (project), VX − VCM when the trim search starts | ±0.1 mV | −0.0017 mV | slow, 100 us | extraction |
-| power, converting, logic excluded | at most 2 uW | 0.600 uW over two frames at 0.2 and 0.6 V (VDDA 0.418, VREF 0.182; VCM −0.079, returned to its source and not counted) | tt | extraction |
+| power, converting, logic excluded | at most 2 uW | 0.601 uW over two frames at 0.2 and 0.6 V (VDDA 0.419, VREF 0.182; VCM −0.079, returned to its source and not counted) | tt | extraction |
 | model_agreement, model against transistor codes at (k + 0.5)/8 of VREF | ±2 LSB | 1 at tt (model one below at all eight inputs, 63 to 959 against 64 + 128k) and at slow (model 63, 191, 319, 447 against 64, 192, 320, 448) | tt, slow | model and extraction |
 
 ### Comparator and trim
@@ -155,8 +155,8 @@ The drawn comparator has no DRC error in the kit's deck, its layout matches its 
 |---|---|---|---|---|
 | dnl, seeds with DNL within 0.6 LSB and no missing code | at least 29 of 30 | 30 of 30 at every corner | tt, slow, fast, 30 seeds each | model |
 | dnl_each (stretch) | ±0.6 LSB | 0.395 LSB (fast, seed 18, at code 511); 90 seeds from 0.082 to 0.395 | tt, slow, fast | model |
-| sndr, −0.5 dBFS sine, 1024 samples | at least 50 dB | 60.54 dB at slow (60.77 fast, 60.99 tt), comparator noise a .noise estimate | every corner | model |
-| sndr_stretch (stretch) | at least 56 dB | 60.54 dB at slow | every corner | model |
+| sndr, −0.5 dBFS sine, 1024 samples | at least 50 dB | 60.59 dB at slow (60.67 fast, 61.02 tt), comparator noise a .noise estimate | every corner | model |
+| sndr_stretch (stretch) | at least 56 dB | 60.59 dB at slow | every corner | model |
 
 The model's DNL comes from its transition levels with noise off, each searched by bisection to 0.004 LSB through the controller, with the bit weights read from an .ac analysis of the cdac cell with that seed's unit mismatch. The ideal SNDR of a −0.5 dBFS sine on a 10-bit quantiser is 61.46 dB, and the comparator's .noise estimate of 92 to 98 uV rms and kT/C_T account for the rest.
 
@@ -217,7 +217,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, who
 | logic_trim_sense | the trim search's last bit loaded on the wrong comparator sense | logic_bench |
 | offset_noise_gain | the offset bench's injected noise current at twice the .noise referral | offset_decision_spread |
 
-In the sign-off run above every fault was caught: cdac_bit_order gave an SNDR of 15.92 dB at every corner, por_tap a trip of 0.446 to 0.631 V, trim_sides a positive range of −47.2 to −32.5 mV, pair_finger_gate an LVS mismatch, logic_trim_sense 20 failures of the logic bench, and offset_noise_gain a decision spread of 2.133 at 0 C and 70 C.
+In the sign-off run above every fault was caught: cdac_bit_order gave an SNDR of 15.92 dB at every corner, por_tap a trip of 0.446 to 0.635 V, trim_sides a positive range of −47.2 to −32.5 mV, pair_finger_gate an LVS mismatch, logic_trim_sense 20 failures of the logic bench, and offset_noise_gain a decision spread of 2.133 at 0 C and 70 C.
 
 The decks listed in doc/design_review.rst (Convergence ladder) were shown converged: their codes, trim codes, offsets and power did not change when reltol went from 1e-5 to 1e-6 and the step ceiling was cut by four. They are the whole-converter decks (photodiode, startup, power and agreement at every corner that their rows name, rerun after the clock pin's change), the replay, offset, trim, resolve and noise decks, and the model's parameter run. The trim deck's ladder predates its reading of the applied differential, which is taken from each trial's operating point and does not depend on the time step. Longer sweeps run outside CI as make targets, and their last results are:
 
