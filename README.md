@@ -30,7 +30,7 @@ The controller (rtl/hublume_ctrl.sv, doc/controller.md) goes through the stock O
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit 72375d0 with an empty HOME, started 2026-12-21 23:44 UTC on this machine's 8 cores. `signoff run signoff/comparator.toml` and `signoff run signoff/hublume.toml` both ended SIGNOFF PASS, and the whole run took 27 minutes. doc/datasheet.md lists every row with its limit, worst figure, corner and source, and the plots drawn from the same run.
+All figures come from one run of `.ci/run` on a clean clone of commit 72375d0 with an empty HOME, started 2026-12-21 23:44 UTC on this machine's 8 cores. `signoff run signoff/comparator.toml` and `signoff run signoff/hublume.toml` both ended SIGNOFF PASS, and the whole run took 34 minutes. doc/datasheet.md lists every row with its limit, worst figure, corner and source, and the plots drawn from the same run.
 
 | group | rows | worst in the run |
 |---|---|---|
