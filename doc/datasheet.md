@@ -219,7 +219,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, who
 
 In the sign-off run above every fault was caught: cdac_bit_order gave an SNDR of 15.92 dB at every corner, por_tap a trip of 0.446 to 0.635 V, trim_sides a positive range of −47.2 to −32.5 mV, pair_finger_gate an LVS mismatch, logic_trim_sense 20 failures of the logic bench, and offset_noise_gain a decision spread of 2.133 at 0 C and 70 C.
 
-The decks listed in doc/design_review.rst (Convergence ladder) were shown converged: their codes, trim codes, offsets and power did not change when reltol went from 1e-5 to 1e-6 and the step ceiling was cut by four. They are the whole-converter decks (photodiode, startup, power and agreement at every corner that their rows name, rerun after the clock pin's change), the replay, offset, trim, resolve and noise decks, and the model's parameter run. The trim deck's ladder predates its reading of the applied differential, which is taken from each trial's operating point and does not depend on the time step. Longer sweeps run outside CI as make targets, and their last results are:
+The decks listed in doc/design_review.rst (Convergence ladder) were shown converged: their codes, trim codes, offsets and power did not change when reltol went from 1e-5 to 1e-6 and the step ceiling was cut by four. They are the whole-converter decks (photodiode, startup, power and agreement at every corner that their rows name, rerun after the clock pin's change and again after the reset's collapse clear, where the clean-clone run of 72375d0 and single runs of 2026-12-22 under reltol 1e-6 with a quarter of the step ceiling gave the same codes, trim codes and clock counts, releases within 0.03 mV and power of 0.6011 and 0.6008 uW), the replay, offset, trim, resolve and noise decks, and the model's parameter run. The trim deck's ladder predates its reading of the applied differential, which is taken from each trial's operating point and does not depend on the time step. Longer sweeps run outside CI as make targets, and their last results are:
 
 | sweep | command | result |
 |---|---|---|
