@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan, made before design work and from the plan and the specification alone, found the faults R1 to R12. Each came with a failing case worked through the plan. The table keeps every finding, its fix and the test or run that covers it, with its state in the current design. Rows R10 to R12 come from the second review, which read the plan without simulating; each was checked here by a run of the bench that shows it. Rows P1 to P16 are changes to the plan, or faults in it, that simulation showed while the circuit was designed. Rows R20 to R30 come from a review of the landed converter and of the plan beyond the specification; those of the second power-on reset, the drawn array and the CDS mode stay open for the work that builds them.
+Two reviews of the plan, made before design work and from the plan and the specification alone, found the faults R1 to R12. Each came with a failing case worked through the plan. The table keeps every finding, its fix and the test or run that covers it, with its state in the current design. Rows R10 to R12 come from the second review, which read the plan without simulating; each was checked here by a run of the bench that shows it. Rows P1 to P17 are changes to the plan, or faults in it, that simulation showed while the circuit was designed. Rows R20 to R30 come from a review of the landed converter and of the plan beyond the specification; those of the second power-on reset, the drawn array and the CDS mode stay open for the work that builds them.
 
 A state names the run that made its figure. "Sign-off run" is `signoff run signoff/hublume.toml` as `make check` starts it; "single run" is `signoff sim` of one bench at the corners named.
 
@@ -225,6 +225,12 @@ A state names the run that made its figure. "Sign-off run" is `signoff run signo
      - Collapse clear; XM23's channel on DET.
      - por_release_after_power_down
      - fixed: 0.865 to 1.000 V (single run)
+   * - P17
+     - The datasheet and README named the late release only at slow-PMOS cold corners with 1.3 V; it also occurs at 70 C, and no crossing runs slow between 1.0 and 1.3 V.
+     - minor
+     - both widened
+     - make crossed-por
+     - closed
    * - R20
      - por_release cannot fail at slow: the locked slow ramp stops at 1.0 V, and at ss, 0 C the release comes after the ramp has ended, so it reads 0.99998 V on the 10 us and 100 us ramps. Carried to 1.3 V, the same reset releases at 1.225 V at ss, 0 C.
      - serious (start-up)

@@ -233,7 +233,7 @@ The decks listed in doc/design_review.rst (Convergence ladder) were shown conver
 
 | item | state |
 |---|---|
-| power-on reset at slow-PMOS cold corners with a 1.3 V supply | releases late on fast ramps (1.212 V at ss, 1.3 V, 0 C on 10 us, make crossed-por), outside the locked corners; three changes tried, the detector needs a new topology (doc/failures.md) |
+| power-on reset | releases late on fast ramps with slow transistors and a supply above 1.0 V, at 0 C and at 70 C, outside the locked corners (1.212 V at ss, 1.3 V, 0 C on 10 us, make crossed-por of 2026-12-21 23:45); three changes tried, the detector needs a new topology (doc/failures.md) |
 | whole-die density rules of the controller | the routed block (151 um square) breaks the twelve density rules of the kit's deck, which apply to a filled die with 800 um windows; judged where the macro is placed |
 | controller timing at 1.0 V | the flow times the kit's Liberty corners (slow 1.08 V, 125 C), the lowest supply of its Liberty files. The worst hold path's cells on transistors are 1.28 times slower at ss, 1.0 V, 0 C than at the Liberty's condition (make logic-cells), against a setup slack of 298 ns in a 1000 ns clock and a hold slack of 0.37 ns that stays positive if the clock tree slows alike |
 | split supplies | VDDA and VDDD must ramp together. With VDDD late, the reset synchroniser never sees a reset and the trim search starts from any state (±32 mV); with VDDD below VDDA, PMOS gates driven from VDDD leak |
