@@ -18,17 +18,18 @@ Power-on reset release and trip point on supply ramps
 .csparam start_time={start_us*1e-6}
 .csparam trip_copy={trip_run}
 
-* supply under test, then held at vdd; the controller's reset input has its own copy so
-* that its supply current stays out of idle_na
+* supply under test, then held at vdd
 .if (down_us > 0)
 vramp ramp_source 0 pwl(0 0 10u {vdd} 60u {vdd} 70u 0 {start_us*1e-6} 0 {(start_us+ramp_us)*1e-6} {vdd})
-vlogic logic_supply 0 pwl(0 0 10u {vdd} 60u {vdd} 70u 0 {start_us*1e-6} 0 {(start_us+ramp_us)*1e-6} {vdd})
 .else
 vramp ramp_source 0 pwl(0 0 {ramp_us*1e-6} {vdd})
-vlogic logic_supply 0 pwl(0 0 {ramp_us*1e-6} {vdd})
 .endif
 rramp ramp_source vdda 10
 xpor rst_n vdda 0 por
+
+* the controller's reset input, on a copy of the ramp so that its supply current
+* stays out of idle_na
+elogic logic_supply 0 ramp_source 0 1
 xload reset_buffered rst_n logic_supply 0 sg13g2_buf_2
 
 * second copy on a 1 ms ramp carried to 1.3 V, for the trip point
@@ -36,7 +37,7 @@ xload reset_buffered rst_n logic_supply 0 sg13g2_buf_2
 vtrip trip_source 0 pwl(0 0 1m 1.3)
 rtrip trip_source trip_supply 10
 xtrip trip_rst_n trip_supply 0 por
-vtrip_logic trip_logic_supply 0 pwl(0 0 1m 1.3)
+etrip_logic trip_logic_supply 0 trip_source 0 1
 xtrip_load trip_buffered trip_rst_n trip_logic_supply 0 sg13g2_buf_2
 .endif
 
