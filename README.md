@@ -56,7 +56,7 @@ Every deck runs under the sign-off options in signoff/hublume.toml, reltol 1e-5 
 
 ### Open items
 
-signoff/pending lists what is not met. The present power-on reset releases late on fast ramps with slow transistors and a supply above 1.0 V, at 0 C and at 70 C, outside the locked corners (1.212 V at ss, 1.3 V, 0 C on 10 us, make crossed-por of 2026-12-21 23:45), its delay from trip to release at slow, 0 C is several microseconds, and its static current has no row; a second reset is to replace it. At fast the converter reads 1.1 to 1.4 LSB high with the nominal comparator, against the aim of 1 LSB, because the input pair's gate current drains the floating top plate after each decision. The routed controller breaks the kit's whole-die density rules, which apply once it sits in a filled die, and it is timed by the kit's Liberty at 1.08 V, the lowest supply it has. The model's parameter run in the spectrum and agreement benches takes longer than the 15 s aimed at. The last clean-clone run took 236 core-minutes of simulation, against the 200 that the sign-off run is held to (Run time).
+signoff/pending lists what is not met, and the parts not built yet: the second power-on reset with its brown-out case, the rest of the core drawn, the STBY, RECAL and CDS modes, the column bank and the CDAC's start-up calibration. The present power-on reset releases late on fast ramps with slow transistors and a supply above 1.0 V, at 0 C and at 70 C, outside the locked corners (1.212 V at ss, 1.3 V, 0 C on 10 us, make crossed-por of 2026-12-21 23:45), its delay from trip to release at slow, 0 C is several microseconds, and its static current has no row; a second reset is to replace it. At fast the converter reads 1.1 to 1.4 LSB high with the nominal comparator, against the aim of 1 LSB, because the input pair's gate current drains the floating top plate after each decision. The routed controller breaks the kit's whole-die density rules, which apply once it sits in a filled die, and it is timed by the kit's Liberty at 1.08 V, the lowest supply it has. The model's parameter run in the spectrum and agreement benches takes longer than the 15 s aimed at. The last clean-clone run took 236 core-minutes of simulation, against the 200 that the sign-off run is held to (Run time).
 
 ### Run time
 
