@@ -30,7 +30,7 @@ The controller (rtl/hublume_ctrl.sv, doc/controller.md) goes through the stock O
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone of commit 72375d0 with an empty HOME, started 2026-12-21 23:44 UTC on this machine's 8 cores. `signoff run signoff/comparator.toml` and `signoff run signoff/hublume.toml` both ended SIGNOFF PASS, and the whole run took 34 minutes. doc/datasheet.md lists every row with its limit, worst figure, corner and source, and the plots drawn from the same run.
+All figures come from one run of `.ci/run` on a clean clone of commit e5f9bdd with an empty HOME, started 2026-12-22 02:08 UTC on this machine's 8 cores. `signoff run signoff/comparator.toml` and `signoff run signoff/hublume.toml` both ended SIGNOFF PASS, and the whole run took 31 minutes. doc/datasheet.md lists every row with its limit, worst figure, corner and source, and the plots drawn from the same run.
 
 | group | rows | worst in the run |
 |---|---|---|
@@ -80,29 +80,29 @@ The sign-off run is held to 200 core-minutes, so that it fits a two-core machine
 
 | runs of | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| hublume: agreement | 2 | 36.1 | 18.8 |
-| hublume: flow | 1 | 2.8 | 2.8 |
-| hublume: linearity | 90 | 7.7 | 0.2 |
+| hublume: agreement | 2 | 32.2 | 16.6 |
+| hublume: flow | 1 | 3.3 | 3.3 |
+| hublume: linearity | 90 | 10.0 | 0.2 |
 | hublume: logic | 1 | 0.0 | 0.0 |
-| hublume: noise | 3 | 0.2 | 0.1 |
-| hublume: offset | 72 | 56.1 | 2.0 |
-| hublume: photodiode | 3 | 30.0 | 10.2 |
-| hublume: por | 51 | 11.2 | 0.5 |
-| hublume: power | 1 | 6.1 | 6.1 |
-| hublume: replay | 3 | 2.5 | 0.9 |
-| hublume: resolve | 3 | 4.1 | 1.4 |
-| hublume: spectrum | 3 | 1.6 | 0.6 |
-| hublume: startup | 6 | 25.1 | 4.9 |
-| hublume: trim | 63 | 24.1 | 1.8 |
-| hublume: fault cdac_bit_order (spectrum) | 3 | 3.7 | 1.5 |
+| hublume: noise | 3 | 0.1 | 0.0 |
+| hublume: offset | 72 | 51.0 | 1.9 |
+| hublume: photodiode | 3 | 25.0 | 8.5 |
+| hublume: por | 51 | 13.7 | 0.6 |
+| hublume: power | 1 | 5.0 | 5.0 |
+| hublume: replay | 3 | 2.2 | 0.8 |
+| hublume: resolve | 3 | 4.2 | 1.4 |
+| hublume: spectrum | 3 | 2.4 | 0.8 |
+| hublume: startup | 6 | 21.3 | 4.1 |
+| hublume: trim | 63 | 23.0 | 1.8 |
+| hublume: fault cdac_bit_order (spectrum) | 3 | 3.0 | 1.3 |
 | hublume: fault logic_trim_sense (logic) | 1 | 0.0 | 0.0 |
-| hublume: fault offset_noise_gain (offset) | 2 | 5.8 | 3.9 |
-| hublume: fault por_tap (por) | 6 | 6.1 | 1.7 |
-| hublume: fault trim_sides (trim) | 3 | 8.3 | 3.3 |
-| comparator: resolve | 3 | 4.3 | 1.4 |
-| all | | 236 | |
+| hublume: fault offset_noise_gain (offset) | 2 | 4.6 | 2.9 |
+| hublume: fault por_tap (por) | 6 | 4.6 | 1.1 |
+| hublume: fault trim_sides (trim) | 3 | 6.8 | 2.6 |
+| comparator: resolve | 3 | 4.7 | 1.6 |
+| all | | 217 | |
 
-The run took 236 core-minutes of simulation and 34 minutes of wall time on 8 cores, over the 200 core-minutes and 30 minutes that the project holds it to; the flow's second thread, the builds, DRC, LVS and the project's tests add about 3. It stands on signoff/pending (ci-time). The benches that this commit left unchanged (offset, trim, linearity, resolve, replay, noise, flow, the comparator's configuration and the faults on them) took 1.28 times their core-minutes in the clean-clone run of bec146a, which took 190 in all, and the whole-converter benches 1.15 times. The por bench's 18 power-down runs and its tighter chgtol took it from 5.5 to 11.2 core-minutes and its planted fault from 3.9 to 6.1. The clean-clone runs of 3a974bc and d371e67 had taken 318 and 358 core-minutes (61 and 72 minutes). The gains came from these levers, each measured on single runs or against the run of 3a974bc (doc/design_review.rst, R29):
+The run took 217 core-minutes of simulation and 31 minutes of wall time on 8 cores, over the 200 core-minutes and 30 minutes that the project holds it to; the flow's second thread, the builds, DRC, LVS and the project's tests add about 3. Over two cores that is at least 110 minutes, inside CI's 120 only if every run takes no longer than here. It stands on signoff/pending (ci-time). Two more clean-clone runs of the same circuits, those of 72375d0 and d2f6fbc, gave the same figure in every row and took 236 and 213 core-minutes, so the machine's load moves the total by about a tenth. Against the clean-clone run of bec146a (190 core-minutes), the por bench's 18 power-down runs and its tighter chgtol took it from 5.5 to between 10.9 and 13.7 core-minutes in these three runs. The clean-clone runs of 3a974bc and d371e67 had taken 318 and 358 core-minutes (61 and 72 minutes). The gains came from these levers, each measured on single runs or against the run of 3a974bc (doc/design_review.rst, R29):
 
 | lever | gain |
 |---|---|

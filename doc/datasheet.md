@@ -102,7 +102,7 @@ Start-up is counted in rising clock edges after RST_N rises:
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `signoff run signoff/hublume.toml` and `signoff run signoff/comparator.toml` as `.ci/run` started them on a clean clone of commit 72375d0 with an empty HOME, on 2026-12-21 from 23:44 UTC (34 minutes on this machine's 8 cores, both ending SIGNOFF PASS). Corners: tt is typical, 1.2 V, 27 C; slow is ss, 1.0 V, 0 C with worst-case passives; fast is ff, 1.3 V, 70 C with best-case passives. "Worst" is the figure furthest from the limit over the corners, ramps, temperatures and samples that the row names. The source says what was simulated: "extraction" is the whole converter or the comparator with the comparator's extracted layout and the other blocks from their schematics with estimated wire loads, "schematic" a block from its schematic, and "model" the real-number model with parameters measured at the same corner and seed.
+Every figure below comes from one sign-off run, `signoff run signoff/hublume.toml` and `signoff run signoff/comparator.toml` as `.ci/run` started them on a clean clone of commit e5f9bdd with an empty HOME, on 2026-12-22 from 02:08 UTC (31 minutes on this machine's 8 cores, both ending SIGNOFF PASS). Corners: tt is typical, 1.2 V, 27 C; slow is ss, 1.0 V, 0 C with worst-case passives; fast is ff, 1.3 V, 70 C with best-case passives. "Worst" is the figure furthest from the limit over the corners, ramps, temperatures and samples that the row names. The source says what was simulated: "extraction" is the whole converter or the comparator with the comparator's extracted layout and the other blocks from their schematics with estimated wire loads, "schematic" a block from its schematic, and "model" the real-number model with parameters measured at the same corner and seed.
 
 ### Converter on transistors
 
